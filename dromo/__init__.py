@@ -1,0 +1,1 @@
+"""Dromo: layout generators and schematic writers for SKY130 analog blocks."""

@@ -1,0 +1,42 @@
+# Dromo
+
+Dromo is a Python library of gdstk layout generators and SPICE schematic writers for SKY130
+analog blocks. Its first block is xo32k, a sub-nanowatt 32.768 kHz crystal oscillator built
+on the 4T-2C capacitively coupled positive-feedback gm-cell. It runs from a 0.3 V harvested
+rail beside a 1.8 V digital domain.
+
+## Set-up and the two commands
+
+On a fresh machine with the tools below, these two commands do all the set-up that they need
+(a project-local Python environment in `.venv`, from `requirements.txt`):
+
+    make signoff    # build every layout and netlist, then signoff run signoff/xo32k.toml
+    make test       # the unit tests
+
+`make build` writes the GDS files to `build/gds/` and the schematics to `build/spice/`.
+CI runs `.ci/run`, which calls `make test`, builds from source, runs the sign-off whole and
+prints `signoff/pending`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's benches |
+| ngspice 45 | benches and unit tests |
+| Magic, Netgen, KLayout | called by `signoff` |
+| Python 3.11 with venv | the generators and tests |
+| the sky130A PDK under `$PDK_ROOT` | layer numbers, rules and models |
+
+`signoff` is a tool that the project needs and does not contain. Only a run whose last line
+is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed
+is listed in `signoff/pending`, which is not a sign-off.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `dromo/` | `tech` (layers and rules), `geometry`, `primitives`, `mim`, `blocks` (layouts), `schematics` and `netlist` (the SPICE writer), `design` (sizes), `build` |
+| `benches/` | ngspice decks run by `signoff` |
+| `signoff/` | `xo32k.toml`, the locked limits and the open items in `pending` |
+| `tests/` | pytest; `cases/` holds inputs that we wrote |
+| `doc/` | design notes and the design review table |
