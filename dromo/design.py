@@ -7,7 +7,7 @@ MP = {"device": "pfet_01v8_lvt", "width": 5.0, "length": 0.5, "fingers": 4}
 MFN = {"device": "nfet_01v8_lvt", "width": 4.2, "length": 0.5, "fingers": 2}
 MFP = {"device": "pfet_01v8_lvt", "width": 0.42, "length": 0.5, "fingers": 1}
 RF = {"device": "pfet_01v8_lvt", "width": 0.42, "length": 1.0}   # each of the two series devices
-C1 = {"device": "cap_mim_m3_1", "width": 15.0, "length": 15.0, "units": 4}
-C2 = {"device": "cap_mim_m3_1", "width": 15.0, "length": 15.0, "units": 4}
+C1 = {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 8}
+C2 = {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 8}
 
 PORTS = ("XIN", "XOUT", "VCORE", "VDD", "VSS", "BP", "BN")

@@ -113,6 +113,7 @@ RULES = {
     "m4.2": 0.3,            # met4 spacing
     "m4.3": 0.065,          # met4 enclosure of via3
     "m4.4a": 0.24,          # met4 area (um2)
+    "m4.5b": 0.4,           # spacing of met4 wider than 3 um to other met4 (m4.5ab in the KLayout deck)
     "nsd.1": 0.38,          # nsdm and psdm width
     "nsd.2": 0.38,          # nsdm and psdm spacing
     "nsd.5a": 0.125,        # implant enclosure of diff and tap
@@ -125,6 +126,7 @@ RULES = {
     "capm.3": 0.14,         # met3 enclosure of capm
     "capm.4": 0.14,         # capm enclosure of via3
     "capm.5": 0.14,         # capm spacing to via3 outside it
+    "capm.8": 0.14,         # via2 spacing to capm (Magic codes 0.1 from its via2 contact)
     "capm.11": 0.5,         # capm spacing to unrelated met3
 }
 
