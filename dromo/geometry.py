@@ -24,15 +24,21 @@ def label(cell, layer, text, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=texttype))
 
 
-def cut_positions(start, stop, size, space, margin):
-    """Centres of the cuts that fit between start and stop, centred, with margin at each end."""
+def cut_centres(start, stop, size, space, margin):
+    """Centres of the cuts that fit between start and stop with margin at each end, centred.
+
+    The first centre is put on the grid and the rest follow on a grid pitch. Snapping each centre
+    of a row that sits half a grid step off would leave gaps that alternate by one step, which
+    fails the cut spacing rule.
+    """
     span = stop - start - 2 * margin
     count = int(math.floor((span + space) / (size + space) + 1e-9))
     if count < 1:
         return []
     used = count * size + (count - 1) * space
-    first = start + margin + (span - used) / 2 + size / 2
-    return [snap(first + index * (size + space)) for index in range(count)]
+    first = math.floor((start + margin + (span - used) / 2) / GRID + 1e-6) * GRID + size / 2
+    pitch = snap(size + space)
+    return [snap(first + index * pitch) for index in range(count)]
 
 
 # CUT LAYERS
@@ -73,10 +79,21 @@ def pad(cell, metal, x0, y0, x1, y1):
 def cut_array(cell, cut, x0, y0, x1, y1):
     """Fill a box with as many cuts as fit; the box is the area the cuts may use."""
     layer, size, space = CUTS[cut]
-    xs = cut_positions(x0, x1, size, space, 0)
-    ys = cut_positions(y0, y1, size, space, 0)
+    xs = cut_centres(x0, x1, size, space, 0)
+    ys = cut_centres(y0, y1, size, space, 0)
     if not xs or not ys:
         raise ValueError(f"no {cut} fits in ({x0}, {y0}) to ({x1}, {y1})")
+    for x in xs:
+        for y in ys:
+            rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    return len(xs) * len(ys)
+
+
+def cut_fill(cell, cut, x0, y0, x1, y1):
+    """Fill a box with as many cuts as fit on a regular pitch and return how many (possibly none)."""
+    layer, size, space = CUTS[cut]
+    xs = cut_centres(x0, x1, size, space, 0)
+    ys = cut_centres(y0, y1, size, space, 0)
     for x in xs:
         for y in ys:
             rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
