@@ -31,8 +31,12 @@ def write_layouts(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dromo.build")
     parser.add_argument("--out", default="build", help="build folder")
-    parser.add_argument("what", nargs="*", choices=["spice", "gds"], default=["spice", "gds"])
+    parser.add_argument("what", nargs="*", help="spice, gds or both (the default)")
     args = parser.parse_args(argv)
+    args.what = args.what or ["spice", "gds"]
+    unknown = set(args.what) - {"spice", "gds"}
+    if unknown:
+        parser.error(f"unknown target {sorted(unknown)}: choose spice or gds")
     out = Path(args.out)
     if "spice" in args.what:
         for path in write_schematics(out / "spice"):

@@ -100,11 +100,12 @@ def cut_fill(cell, cut, x0, y0, x1, y1):
     return len(xs) * len(ys)
 
 
-def via_stack(cell, x0, y0, x1, y1, bottom, top):
+def via_stack(cell, x0, y0, x1, y1, bottom, top, joined=()):
     """Connect metal bottom to metal top over a box, with cut arrays and landing pads.
 
     The box is the area that the cuts may use. Each metal is grown around it by its enclosure,
-    the larger one along x, and then to its minimum width and area.
+    the larger one along x, and then to its minimum width and area, except the metals named in
+    joined, which the caller merges into a larger shape and so keep their enclosure alone.
     """
     levels = STACK[STACK.index(bottom):STACK.index(top) + 1]
     if len(levels) < 2:
@@ -120,4 +121,5 @@ def via_stack(cell, x0, y0, x1, y1, bottom, top):
             if old:
                 box = (min(old[0], box[0]), min(old[1], box[1]), max(old[2], box[2]), max(old[3], box[3]))
             pads[metal] = box
-    return {metal: pad(cell, metal, *box) for metal, box in pads.items()}
+    return {metal: rect(cell, metal, *box) if metal in joined else pad(cell, metal, *box)
+            for metal, box in pads.items()}

@@ -161,7 +161,7 @@ def mos(name, polarity, width, length, fingers=1):
 
 
 # PLACEMENT
-def _place(target, device, dx=0.0, dy=0.0, flip=False):
+def place(target, device, dx=0.0, dy=0.0, flip=False):
     """Copy a device's shapes into another cell, mirrored about y = 0 first if flip, and move its pins."""
     dx, dy = snap(dx), snap(dy)
     for polygon in device.cell.polygons:
@@ -307,7 +307,7 @@ def nmos_dnw_tile(name, width, length, fingers, keepout=RULES["nwell.7"]):
         raise ValueError(f"keepout must be a non-negative number of um, got {keepout!r}")
     device = mos(name + "_mn", "n", width, length, fingers)
     cell = gdstk.Cell(name)
-    pins = _place(cell, device)
+    pins = place(cell, device)
     pins["G"] = _gate_to_met2(cell, pins["G"][1:])
 
     # BULK RING
@@ -340,7 +340,7 @@ def pmos_tile(name, width, length, fingers, guard=True):
     """
     device = mos(name + "_mp", "p", width, length, fingers)
     cell = gdstk.Cell(name)
-    pins = _place(cell, device)
+    pins = place(cell, device)
     pins["G"] = _gate_to_met2(cell, pins["G"][1:])
 
     outer, sides = _ring(cell, "n", *_grow(_bbox(cell), RULES["difftap.3"]))
@@ -368,14 +368,14 @@ def inverter(name, n=(4.2, 0.5, 2), p=(0.42, 0.5, 1)):
     cell = gdstk.Cell(name)
 
     # NFET AND ITS RING
-    npins = _place(cell, lower)
+    npins = place(cell, lower)
     p_outer, p_sides = _ring(cell, "p", *_grow(_bbox(lower.cell), RULES["difftap.3"]))
 
     # PFET, FLIPPED SO THAT ITS DRAIN FACES THE NFET DRAIN
     upper_x0, upper_y0, upper_x1, upper_y1 = _bbox(upper.cell)
     gap = RULES["difftap.11"] + RULES["difftap.10"] + TAP_WIDTH + RULES["difftap.3"]
     shift = snap(p_outer[3] + gap + upper_y1)
-    ppins = _place(cell, upper, 0, shift, flip=True)
+    ppins = place(cell, upper, 0, shift, flip=True)
     upper_box = (upper_x0, snap(shift - upper_y1), upper_x1, snap(shift - upper_y0))
     n_outer, n_sides = _ring(cell, "n", *_grow(upper_box, RULES["difftap.3"]))
     rect(cell, "nwell", *_grow(n_outer, RULES["difftap.10"]))
