@@ -20,8 +20,9 @@ row stands in ``signoff/pending``.
        boost stays under about 1.07 while L is below 1. The paper's equation (1) and the
        admittance form part ways once L exceeds about 0.2.
      - high
-     - The gm bench measures Gm,eq as -Re y21 - Re y22 of xo_core against xo_core_plain at
-       the same DC point. The steady operating point, the loop gain and the check of
+     - The gm bench measures Gm,eq of xo_core against xo_core_plain at the same DC point.
+       At the start-up point the boost is 1.059 at tt, 1.075 at ss_cold and 1.44 at ff_hot
+       (``doc/gm_bench.md``). The steady operating point, the loop gain and the check of
        equation (1) come with the sizing study. ``spec:gm_boost`` stays pending.
      - ``benches/gm.sp`` at all three corners on the extracted netlists, in
        ``signoff run``; the study and the sizing tests are not built yet
@@ -65,8 +66,10 @@ row stands in ``signoff/pending``.
        gm_boost fails everywhere.
      - high for the flow
      - Each fault is planted with the part that it tests and listed as pending while its
-       row is unmet. The design is never weakened to catch it.
-     - ``signoff/pending``; the faults are not planted yet
+       row is unmet. The design is never weakened to catch it. c1_open is planted with
+       xo_core and stands as ``xo32k:faults:c1_open``.
+     - ``tests/faults/c1_open.patch`` in ``signoff run`` (reported as unable to catch);
+       mn_quarter_width is not planted yet
    * - 8
      - The Gm needed at ss_cold was taken from the tt load. The larger MIM and MN's gate
        raise C to about 13.4 pF, so a ratio of 5 needs 1.92 uS.
@@ -76,7 +79,9 @@ row stands in ``signoff/pending``.
    * - 9
      - Gm,eq taken as Rneg w^2 C^2 fails at ff_hot, where gds exceeds w C.
      - medium
-     - Gm,eq is read from the admittances, -Re y21 - Re y22, at 32.768 kHz.
+     - Gm,eq is read from the admittances at 32.768 kHz. With port currents into the cell it
+       is Re y21 - Re y22, which is the plan's "transconductance less output conductance";
+       the plan's written form -Re y21 - Re y22 has the opposite sign on y21.
      - ``benches/gm.sp``; ``tests/test_gm_bench.py`` holds the bench's formula to a hand
        calculation on a linear stand-in
    * - 10

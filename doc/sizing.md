@@ -11,7 +11,7 @@ the project plan. Numbers marked "hand" are worked below and no simulator made t
 | MFN | nfet_01v8_lvt | 8.4/0.5 | 2 fingers of 4.2 um |
 | MFP | pfet_01v8_lvt | 0.42/0.5 | 1 finger |
 | Rf | pfet_01v8_lvt, two in series | 0.42/1.0 each | one n-well on the middle node |
-| C1, C2 | cap_mim_m3_1 | see `dromo/design.py` | interleaved array with a dummy ring |
+| C1, C2 | cap_mim_m3_1 | 8 units of 11 x 11 each | interleaved 4 x 4 array with a dummy ring |
 
 ## Gm needed
 
@@ -88,5 +88,9 @@ pseudo-resistor). It sets XIN = XOUT at DC and loads the crystal by less than 0.
 ## C1 and C2
 
 The bulk capacitances above are 0.1 to 0.7 pF, so 2 pF keeps the coupling C / (C + Cb) at
-0.74 or better, and w C2 = 0.41 uS. The area budget for both with their dummy ring is
-3,000 um2.
+0.74 or better, and w C2 = 0.41 uS. The kit's model gives 2.0 fF/um2 over (w + 0.15 um)
+(l + 0.15 um), so an 11 um unit is 248.6 fF and eight units make 1.99 pF for each capacitor
+(hand, from the model's parameters). The array with its dummy ring measures 51.1 x 51.4 um,
+2,626 um2, against the 3,000 um2 budget for both.
+
+The first measurements of these sizes are in `doc/gm_bench.md`.
