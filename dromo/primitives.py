@@ -295,6 +295,15 @@ def tap_ring(name, kind, x0, y0, x1, y1, spacing=RULES["difftap.3"], pin=None):
 
 
 # TILES
+def _transistor_in(name, polarity, width, length, fingers):
+    """Start a tile with a transistor whose gate is brought up to met2 for routing over the rings."""
+    device = mos(f"{name}_m{polarity}", polarity, width, length, fingers)
+    cell = gdstk.Cell(name)
+    pins = place(cell, device)
+    pins["G"] = _gate_to_met2(cell, pins["G"][1:])
+    return cell, pins
+
+
 def nmos_dnw_tile(name, width, length, fingers, keepout=RULES["nwell.7"]):
     """Draw an lvt nFET in an isolated p-well over deep nwell, with its bulk, well and guard rings.
 
@@ -305,10 +314,7 @@ def nmos_dnw_tile(name, width, length, fingers, keepout=RULES["nwell.7"]):
     """
     if isinstance(keepout, bool) or not isinstance(keepout, (int, float)) or not keepout >= 0:
         raise ValueError(f"keepout must be a non-negative number of um, got {keepout!r}")
-    device = mos(name + "_mn", "n", width, length, fingers)
-    cell = gdstk.Cell(name)
-    pins = place(cell, device)
-    pins["G"] = _gate_to_met2(cell, pins["G"][1:])
+    cell, pins = _transistor_in(name, "n", width, length, fingers)
 
     # BULK RING
     inner, bulk_sides = _ring(cell, "p", *_grow(_bbox(cell), RULES["difftap.3"]))
@@ -338,10 +344,7 @@ def pmos_tile(name, width, length, fingers, guard=True):
 
     With guard, a p-tap ring on the substrate (pin SUB) is drawn around the nwell.
     """
-    device = mos(name + "_mp", "p", width, length, fingers)
-    cell = gdstk.Cell(name)
-    pins = place(cell, device)
-    pins["G"] = _gate_to_met2(cell, pins["G"][1:])
+    cell, pins = _transistor_in(name, "p", width, length, fingers)
 
     outer, sides = _ring(cell, "n", *_grow(_bbox(cell), RULES["difftap.3"]))
     well = _grow(outer, RULES["difftap.10"])

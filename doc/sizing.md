@@ -90,7 +90,7 @@ pseudo-resistor). It sets XIN = XOUT at DC and loads the crystal by less than 0.
 The bulk capacitances above are 0.1 to 0.7 pF, so 2 pF keeps the coupling C / (C + Cb) at
 0.74 or better, and w C2 = 0.41 uS. The kit's model gives 2.0 fF/um2 over (w + 0.15 um)
 (l + 0.15 um), so an 11 um unit is 248.6 fF and eight units make 1.99 pF for each capacitor
-(hand, from the model's parameters). The array with its dummy ring measures 51.1 x 51.4 um,
+(hand, from the model's parameters). The array with its dummy ring measures 51.1 x 51.4 um (the bounding box that mim_array draws),
 2,626 um2, against the 3,000 um2 budget for both.
 
 The first measurements of these sizes are in `doc/gm_bench.md`.
