@@ -2,7 +2,8 @@ Design review table
 ===================
 
 The plan of xo32k was reviewed before any design work, and eleven faults came out of it. This
-table keeps each one in our own words, with what we did about it and what now covers it. An
+table keeps each one in our own words, with what we did about it and what now covers it.
+Cases that we found ourselves follow from number 12. An
 entry of "not built yet" means that no test or run covers the case today, and the matching
 row stands in ``signoff/pending``.
 
@@ -96,3 +97,14 @@ row stands in ``signoff/pending``.
      - low
      - The table in the plan was corrected.
      - the device tables of the sizing study are not built yet
+   * - 12
+     - Found while sizing xo_core. Below the FB pole the feedback inverter has its full
+       intrinsic gain, and above the bulk pull's high-pass corner the bulks follow FB, so
+       between the two the bulk loop is positive feedback with a gain far above 1. After a
+       1.7 mV kick on XOUT the schematic relaxes over 161 mV at tt and 189 mV at ff, where
+       xo_core_plain settles to within 0.01 mV.
+     - high
+     - None yet. The loop gain must stay below 1 at every frequency, not only at
+       32.768 kHz, which bounds the bulk pull and the feedback inverter together. The sizing
+       study chooses them.
+     - ``tests/test_settle.py`` (listed as ``miss:xo_core_settles``)

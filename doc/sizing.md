@@ -75,8 +75,9 @@ Two hazards follow from the same numbers.
 - Between the bulk's high-pass corner, 1 / (2 pi R (C + Cb)) = 59 Hz for a 1 GOhm pull, and the
   FB pole at gds / (2 pi C), a few hundred hertz, the feedback inverter has its full intrinsic
   gain of about 16. The bulk loop is then positive feedback with a gain well above 1, which can
-  latch the bulks or start a slow relaxation. The study must check the loop gain against
-  frequency, not at 32.768 kHz alone.
+  latch the bulks or start a slow relaxation. `tests/test_settle.py` shows it: after a 1.7 mV
+  kick on XOUT the schematic of these sizes relaxes over 161 mV at tt and 189 mV at ff. The
+  study must hold the loop gain below 1 at every frequency, not at 32.768 kHz alone.
 
 ## Rf
 
