@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan of xo32k was reviewed before any design work, and eleven faults came out of it. This
+Three reviewers read the plan of xo32k before any design work and reported eleven faults. This
 table keeps each one in our own words, with what we did about it and what now covers it.
 Cases that we found ourselves follow from number 12. An
 entry of "not built yet" means that no test or run covers the case today, and the matching

@@ -8,7 +8,8 @@ from .tech import GRID, RULES, snap
 
 # MODEL
 # The kit's combined model of sky130_fd_pr__cap_mim_m3_1 (continuous/models_capacitors.spice) gives
-# C = ca (w + dw) (l + dw), with the values of parameters_cap_nom.spice that tt, ss and ff all include.
+# C = ca (w + dw) (l + dw). These are the nominal values of parameters_cap_nom.spice. The high and
+# low capacitor corners (parameters_cap_high.spice, _low) move ca by +11.5 % and -11 %.
 CAP_AREA = 2.0  # sw_cap_mim_ca, fF/um2
 CAP_BIAS = 0.15  # sw_cap_mim_dw, um
 
