@@ -1,6 +1,6 @@
 # CI time
 
-We timed `.ci/run` on a clean clone of commit 1d7b1fc with an empty HOME and no standard
+We timed `.ci/run` on a clean clone of commit d95e3dd with an empty HOME and no standard
 input, pinned to two cores with `taskset -c 0,1` to stand for a 2-core CI machine. The
 machine has 8 cores and the clone had no `.venv`, so the run includes creating it and
 installing gdstk and pytest from PyPI.
@@ -8,19 +8,19 @@ installing gdstk and pytest from PyPI.
 | Step | Wall time, 2 cores |
 |---|---|
 | Tool checks | under 1 s |
-| `make test` (venv, install, 102 tests) | 13 s |
+| `make test` (venv, install, 106 tests) | 26 s |
 | `make build` (two GDS files, two schematics) | under 1 s |
-| `signoff run signoff/xo32k.toml` | 19 s |
-| Total | 31.5 s |
+| `signoff run signoff/xo32k.toml` | 17 s |
+| Total | 42.6 s |
 
-Within the sign-off run, signoff reported lock 0 s, pex 1 s, lvs 1 s, spec 6 s, drc 7 s and
-faults 10 s (two planted faults, each rebuilt in a copy). The same run on all 8 cores took
-28.3 s in total.
+Within the sign-off run, signoff reported lock 0 s, pex 1 s, lvs 1 s, spec 4 s, drc 6 s and
+faults 10 s (two planted faults, each rebuilt in a copy). The three settling cases of
+`tests/test_settle.py` take 16 s of `make test`, since each loads the kit's models.
 
 ## gm bench
 
 We timed `signoff sim signoff/xo32k.toml gm --corner CORNER` on one core (`taskset -c 0`),
-on the extracted netlists of the same commit.
+on the extracted netlists of commit 1d7b1fc, whose cells and bench are the same as above.
 
 | Corner | Wall time |
 |---|---|
