@@ -14,13 +14,15 @@ installing gdstk and pytest from PyPI.
 | Total | 42.6 s |
 
 Within the sign-off run, signoff reported lock 0 s, pex 1 s, lvs 1 s, spec 4 s, drc 6 s and
-faults 10 s (two planted faults, each rebuilt in a copy). The three settling cases of
-`tests/test_settle.py` take 16 s of `make test`, since each loads the kit's models.
+faults 10 s (two planted faults, each rebuilt in a copy). pytest itself took 15.8 s of
+`make test`, nearly all of it in the three settling cases of `tests/test_settle.py`, each of
+which loads the kit's models. The rest is creating the environment and installing.
 
 ## gm bench
 
 We timed `signoff sim signoff/xo32k.toml gm --corner CORNER` on one core (`taskset -c 0`),
-on the extracted netlists of commit 1d7b1fc, whose cells and bench are the same as above.
+on the extracted netlists of commit 1d7b1fc. Its bench is the same as above, and its two
+layouts hold the same polygons (compared shape by shape after building both commits).
 
 | Corner | Wall time |
 |---|---|
