@@ -42,7 +42,7 @@ def cut_centres(start, stop, size, space, margin):
 
 
 # CUT LAYERS
-# layer, size, spacing, enclosure by the lower layer, enclosure by the upper layer
+# layer, size, spacing
 CUTS = {
     "licon": ("licon", RULES["licon.1"], RULES["licon.2"]),
     "mcon": ("mcon", RULES["ct.1"], RULES["ct.2"]),
@@ -76,19 +76,6 @@ def pad(cell, metal, x0, y0, x1, y1):
     return rect(cell, metal, x0, y0, x1, y1)
 
 
-def cut_array(cell, cut, x0, y0, x1, y1):
-    """Fill a box with as many cuts as fit; the box is the area the cuts may use."""
-    layer, size, space = CUTS[cut]
-    xs = cut_centres(x0, x1, size, space, 0)
-    ys = cut_centres(y0, y1, size, space, 0)
-    if not xs or not ys:
-        raise ValueError(f"no {cut} fits in ({x0}, {y0}) to ({x1}, {y1})")
-    for x in xs:
-        for y in ys:
-            rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-    return len(xs) * len(ys)
-
-
 def cut_fill(cell, cut, x0, y0, x1, y1):
     """Fill a box with as many cuts as fit on a regular pitch and return how many (possibly none)."""
     layer, size, space = CUTS[cut]
@@ -98,6 +85,14 @@ def cut_fill(cell, cut, x0, y0, x1, y1):
         for y in ys:
             rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
     return len(xs) * len(ys)
+
+
+def cut_array(cell, cut, x0, y0, x1, y1):
+    """Fill a box with cuts as cut_fill does, and refuse a box that holds none."""
+    count = cut_fill(cell, cut, x0, y0, x1, y1)
+    if not count:
+        raise ValueError(f"no {cut} fits in ({x0}, {y0}) to ({x1}, {y1})")
+    return count
 
 
 def via_stack(cell, x0, y0, x1, y1, bottom, top, joined=()):
