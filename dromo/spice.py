@@ -1,0 +1,66 @@
+"""Run ngspice decks in batch mode, one thread each, and read the figures that they print."""
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+ERROR_LINE = re.compile(r"^\s*(error\b|warning from checkvalid|.*\btimestep too small\b|.*\bsingular matrix\b)",
+                        re.IGNORECASE)
+# The sign-off runs start ngspice with these settings, so the study's decks do too.
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+class NgspiceError(RuntimeError):
+    def __init__(self, message, output=""):
+        super().__init__(message)
+        self.output = output
+
+
+def run(deck_text, folder, name="deck.sp", timeout=None):
+    """Run one deck in folder and return its standard output; any error line or exit status fails."""
+    if shutil.which("ngspice") is None:
+        raise NgspiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = folder / name
+    deck.write_text(deck_text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise NgspiceError(f"ngspice did not finish {deck}") from None
+    output = result.stdout + result.stderr
+    (folder / (deck.stem + ".out")).write_text(output)
+    if result.returncode != 0:
+        raise NgspiceError(f"ngspice exited with status {result.returncode} on {deck}", output)
+    errors = [line.strip() for line in output.splitlines() if ERROR_LINE.match(line)]
+    if errors:
+        raise NgspiceError(f"ngspice reported on {deck}: {errors[0]}", output)
+    return result.stdout
+
+
+def figures(output, names):
+    """Read "name = number" lines for the given names; a missing, repeated or garbled one fails."""
+    found = {}
+    for line in output.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, text = match.groups()
+        if name in found:
+            raise ValueError(f"{name} is printed more than once")
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{name} has no number: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite: {line.strip()!r}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"figures not printed: {', '.join(missing)}")
+    return found
