@@ -1,4 +1,4 @@
-"""First sizes of xo_core, shared by its schematic and its layout; doc/sizing.md gives the calculation."""
+"""Sizes of xo_core, shared by its schematic and its layout; doc/study.md gives the reasons."""
 
 # XO_CORE
 # width is per finger; the device's total width is width times fingers
@@ -11,3 +11,8 @@ C1 = {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 8}
 C2 = {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 8}
 
 PORTS = ("XIN", "XOUT", "VCORE", "VDD", "VSS", "BP", "BN")
+
+
+def core():
+    """The sizes of xo_core by device name, for generators that take them as one argument."""
+    return {"MN": MN, "MP": MP, "MFN": MFN, "MFP": MFP, "RF": RF, "C1": C1, "C2": C2}

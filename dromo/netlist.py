@@ -9,6 +9,8 @@ from .tech import DEVICES, KIT, LENGTH_MIN, WIDTH_MIN
 NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 MOS = {"nfet_01v8_lvt", "pfet_01v8_lvt"}
 CAPACITORS = {"cap_mim_m3_1"}
+DIFFUSION = {"ad", "as", "pd", "ps"}   # um2 and um, which the kit's scale option turns into m2 and m
+ORDER = ("w", "l", "ad", "as", "pd", "ps")
 
 
 @dataclass
@@ -50,10 +52,16 @@ def check_instance(instance):
     expected = 4 if instance.device in MOS else 2
     if len(instance.pins) != expected or not all(isinstance(pin, str) and NAME.match(pin) for pin in instance.pins):
         raise ValueError(f"{where}: {instance.device} takes {expected} net names, got {instance.pins!r}")
-    if set(instance.params) != {"w", "l"}:
-        raise ValueError(f"{where}: give exactly w and l, got {sorted(instance.params)}")
+    keys = set(instance.params)
+    optional = DIFFUSION if instance.device in MOS else set()
+    if not {"w", "l"} <= keys or not keys <= {"w", "l"} | optional:
+        extra = f" and optionally {', '.join(sorted(optional))}" if optional else ""
+        raise ValueError(f"{where}: give w and l{extra}, got {sorted(instance.params)}")
     width = number(instance.params["w"], f"{where} w")
     length = number(instance.params["l"], f"{where} l")
+    for key in sorted(keys & DIFFUSION):
+        if number(instance.params[key], f"{where} {key}") < 0:
+            raise ValueError(f"{where}: {key} must not be negative")
     if instance.device in MOS:
         if width < WIDTH_MIN - 1e-9:
             raise ValueError(f"{where}: w = {width} um is below {WIDTH_MIN} um")
@@ -87,7 +95,7 @@ def write(subckt, kit=KIT):
     for instance in subckt.instances:
         check_instance(instance)
         used.update(instance.pins)
-        sizes = " ".join(f"{key}={format_value(instance.params[key])}" for key in ("w", "l"))
+        sizes = " ".join(f"{key}={format_value(instance.params[key])}" for key in ORDER if key in instance.params)
         lines.append(f"X{instance.name} {' '.join(instance.pins)} {DEVICES[instance.device]} {sizes}")
     unused = [port for port in subckt.ports if port not in used and port not in subckt.wells]
     if unused:

@@ -6,13 +6,9 @@ from dataclasses import dataclass, field
 import gdstk
 
 from .geometry import cut_centres, cut_fill, label, pad, rect, via_stack
-from .tech import GRID, LENGTH_MIN, RULES, WIDTH_MIN, snap
+from .tech import GRID, LENGTH_MIN, RULES, SD_INNER, SD_OUTER, WIDTH_MIN, snap
 
 # MOS PITCH
-# licon to gate, licon, licon to gate: the diffusion between two fingers
-SD_INNER = snap(2 * RULES["licon.11"] + RULES["licon.1"])
-# licon to gate, licon, diff enclosure of licon: the diffusion at each end
-SD_OUTER = snap(RULES["licon.11"] + RULES["licon.1"] + RULES["licon.5c"])
 BUS = 0.32  # met2 bus height, room for one row of via1
 
 # TAP RING

@@ -2,12 +2,32 @@
 
 from . import design
 from .netlist import Subckt
+from .tech import SD_INNER, SD_OUTER
+
+
+def diffusion(width, fingers, finger):
+    """Geometry of one finger of a row whose instance has its drain on the right-hand region.
+
+    A region between two fingers is shared by both, and each end region belongs to one
+    finger, which is how Magic's extraction splits them.
+    """
+    def region(index):
+        end = index in (0, fingers)
+        share = 1.0 if end else 0.5
+        length = SD_OUTER if end else SD_INNER
+        return round(width * length * share, 6), round((2 * width + 2 * length) * share, 6)
+
+    (drain_area, drain_perimeter), (source_area, source_perimeter) = region(finger + 1), region(finger)
+    return {"ad": drain_area, "as": source_area, "pd": drain_perimeter, "ps": source_perimeter}
 
 
 def add_mos(subckt, name, size, drain, gate, source, bulk):
-    for finger in range(size["fingers"]):
-        subckt.add(f"{name}_{finger}", size["device"], (drain, gate, source, bulk),
-                   w=size["width"], l=size["length"])
+    """Add one instance a finger; regions alternate source and drain, so odd fingers face the other way."""
+    fingers = size["fingers"]
+    for finger in range(fingers):
+        pins = (drain, gate, source, bulk) if finger % 2 == 0 else (source, gate, drain, bulk)
+        subckt.add(f"{name}_{finger}", size["device"], pins, w=size["width"], l=size["length"],
+                   **diffusion(size["width"], fingers, finger))
 
 
 def add_mim(subckt, name, size, top, bottom):
@@ -15,31 +35,33 @@ def add_mim(subckt, name, size, top, bottom):
         subckt.add(f"{name}_{unit}", size["device"], (top, bottom), w=size["width"], l=size["length"])
 
 
-def xo_core(plain=False):
+def xo_core(plain=False, sizes=None):
     """The 4T-2C gm-cell with Rf; plain leaves out C1 and C2 and so the bulk feedback.
 
     VDD reaches the cell only through the n-tap ring over the deep n-well around MN's
     isolated p-well, which has no device of its own in the schematic.
     """
+    sizes = sizes or design.core()
     subckt = Subckt("xo_core_plain" if plain else "xo_core", design.PORTS, wells=("VDD",))
 
     # PIERCE INVERTER
-    add_mos(subckt, "MP", design.MP, "XOUT", "XIN", "VCORE", "BP")
-    add_mos(subckt, "MN", design.MN, "XOUT", "XIN", "VSS", "BN")
+    add_mos(subckt, "MP", sizes["MP"], "XOUT", "XIN", "VCORE", "BP")
+    add_mos(subckt, "MN", sizes["MN"], "XOUT", "XIN", "VSS", "BN")
 
     # FEEDBACK INVERTER
-    add_mos(subckt, "MFP", design.MFP, "FB", "XOUT", "VCORE", "VCORE")
-    add_mos(subckt, "MFN", design.MFN, "FB", "XOUT", "VSS", "VSS")
+    add_mos(subckt, "MFP", sizes["MFP"], "FB", "XOUT", "VCORE", "VCORE")
+    add_mos(subckt, "MFN", sizes["MFN"], "FB", "XOUT", "VSS", "VSS")
 
     # BULK COUPLING
     # The bottom plate sits on FB, the driven node, so that its substrate capacitance loads the inverter and not the bulks.
     if not plain:
-        add_mim(subckt, "C1", design.C1, "BP", "FB")
-        add_mim(subckt, "C2", design.C2, "BN", "FB")
+        add_mim(subckt, "C1", sizes["C1"], "BP", "FB")
+        add_mim(subckt, "C2", sizes["C2"], "BN", "FB")
 
     # RF PSEUDO-RESISTOR
-    subckt.add("RF_0", design.RF["device"], ("XIN", "RFMID", "RFMID", "RFMID"),
-               w=design.RF["width"], l=design.RF["length"])
-    subckt.add("RF_1", design.RF["device"], ("XOUT", "RFMID", "RFMID", "RFMID"),
-               w=design.RF["width"], l=design.RF["length"])
+    rf = dict(sizes["RF"], fingers=2)
+    subckt.add("RF_0", rf["device"], ("RFMID", "RFMID", "XIN", "RFMID"), w=rf["width"], l=rf["length"],
+               **diffusion(rf["width"], 2, 0))
+    subckt.add("RF_1", rf["device"], ("XOUT", "RFMID", "RFMID", "RFMID"), w=rf["width"], l=rf["length"],
+               **diffusion(rf["width"], 2, 1))
     return subckt

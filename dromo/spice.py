@@ -64,3 +64,64 @@ def figures(output, names):
     if missing:
         raise ValueError(f"figures not printed: {', '.join(missing)}")
     return found
+
+
+class Session:
+    """One ngspice process in pipe mode, so that a search loads the models once.
+
+    Each call sends commands and reads up to a sentinel line; an error line fails the call.
+    """
+
+    SENTINEL = "__dromo_done__"
+
+    def __init__(self, deck_text, folder, name="deck.sp"):
+        if shutil.which("ngspice") is None:
+            raise NgspiceError("ngspice is not on PATH")
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(SPICEINIT + "set noaskquit\n")
+        (self.folder / name).write_text(deck_text)
+        self.log = open(self.folder / (Path(name).stem + ".out"), "w")
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.send(f"source {name}")
+
+    def send(self, commands):
+        """Send one or more command lines and return what ngspice printed for them."""
+        if self.process.poll() is not None:
+            raise NgspiceError("ngspice has exited")
+        self.process.stdin.write(commands.rstrip("\n") + f"\necho {self.SENTINEL}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise NgspiceError("ngspice stopped before answering", "".join(lines))
+            self.log.write(line)
+            if line.strip() == self.SENTINEL:
+                break
+            lines.append(line)
+        output = "".join(lines)
+        errors = [line.strip() for line in lines if ERROR_LINE.match(line.split("-> ")[-1])]
+        if errors:
+            raise NgspiceError(f"ngspice reported: {errors[0]}", output)
+        return output
+
+    def values(self, expressions):
+        """Evaluate named expressions, {name: expression}, and return them as floats."""
+        commands = [f"let {name} = {expression}" for name, expression in expressions.items()]
+        commands.append("print " + " ".join(expressions))
+        return figures(self.send("\n".join(commands)), list(expressions))
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()

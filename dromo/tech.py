@@ -145,3 +145,10 @@ LENGTH_MIN = 0.35
 def snap(value):
     """Round a coordinate to the manufacturing grid."""
     return round(round(value / GRID) * GRID, 3)
+
+
+# SOURCE AND DRAIN REGIONS
+# licon to gate, licon, licon to gate: the diffusion between two fingers
+SD_INNER = snap(2 * RULES["licon.11"] + RULES["licon.1"])
+# licon to gate, licon, diff enclosure of licon: the diffusion at each end
+SD_OUTER = snap(RULES["licon.11"] + RULES["licon.1"] + RULES["licon.5c"])

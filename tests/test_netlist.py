@@ -75,8 +75,23 @@ def test_garbled_size_refused(params):
 def test_missing_size_refused():
     subckt = Subckt("cell", ("A", "B", "C", "D"))
     subckt.add("M1", "nfet_01v8_lvt", ("A", "B", "C", "D"), w=1.0)
-    with pytest.raises(ValueError, match="exactly w and l"):
+    with pytest.raises(ValueError, match="give w and l"):
         write(subckt)
+
+
+def test_diffusion_written_in_order():
+    assert "w=1 l=0.5 ad=0.28 as=0.14 pd=1.56 ps=1.28" in write(small(ps=1.28, pd=1.56, ad=0.28, **{"as": 0.14}))
+
+
+@pytest.mark.parametrize("params", [{"ad": -0.1}, {"ps": float("inf")}, {"nf": 2}])
+def test_bad_diffusion_refused(params):
+    with pytest.raises(ValueError, match="negative|finite number|give w and l"):
+        write(small(**params))
+
+
+def test_mim_takes_no_diffusion():
+    with pytest.raises(ValueError, match="give w and l, got"):
+        write(small("cap_mim_m3_1", w=10, l=10, ad=1.0))
 
 
 def test_unknown_device_refused():
