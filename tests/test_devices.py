@@ -9,6 +9,7 @@ from study import devices
 KBOQ = 8.617087e-5    # V/K, the constant of the kit's BSIM4 code
 KELVIN = 273.15
 FORWARD = 0.2
+FREQUENCY = 32768.0
 PLAN_POINTS = {"n1": 28e-12, "p1": 3.2e-9}   # A/um at Vgs = Vds = 0.15 V, W/L = 1/0.5, tt
 
 
@@ -55,6 +56,7 @@ xjp 0 0 0 bp {pfet} w=10 l=0.5 {geometry}
 xn1 d g 0 0 {nfet} w=1 l=0.5
 xn10 d g 0 0 {nfet} w=10 l=0.5
 xp1 vcore gp dp vcore {pfet} w=1 l=0.5
+xc dc gc 0 0 {nfet} w=10 l=0.5
 vbn bn 0 {FORWARD}
 vbp bp 0 {-FORWARD}
 vd d 0 0.15
@@ -62,6 +64,8 @@ vg g 0 0.15
 vcore vcore 0 0.3
 vgp gp 0 0.15
 vdp dp 0 0.15
+vdc dc 0 dc 0.15 ac 0
+vgc gc 0 dc 0.15 ac 1
 .control
 op
 let jn = @m.xjn.m{nfet}[ibs] + @m.xjn.m{nfet}[ibd]
@@ -69,12 +73,22 @@ let jp = @m.xjp.m{pfet}[ibs] + @m.xjp.m{pfet}[ibd]
 let n1 = @m.xn1.m{nfet}[id]
 let n10 = @m.xn10.m{nfet}[id] / 10
 let p1 = @m.xp1.m{pfet}[id]
-print jn jp n1 n10 p1
+let cgg_sum = @m.xc.m{nfet}[cgg] + @m.xc.m{nfet}[cgso] + @m.xc.m{nfet}[cgdo] + @m.xc.m{nfet}[cgbo]
+let cgd_sum = -@m.xc.m{nfet}[cgd] + @m.xc.m{nfet}[cgdo]
+print jn jp n1 n10 p1 cgg_sum cgd_sum
+ac lin 1 {FREQUENCY} {FREQUENCY}
+let cgg_ac = -imag(i(vgc)) / (2 * pi * {FREQUENCY})
+print cgg_ac
+alter vgc ac=0
+alter vdc ac=1
+ac lin 1 {FREQUENCY} {FREQUENCY}
+let cgd_ac = imag(i(vgc)) / (2 * pi * {FREQUENCY})
+print cgd_ac
 .endc
 .end
 """
     output = spice.run(deck, tmp_path_factory.mktemp("devices"))
-    return spice.figures(output, ["jn", "jp", "n1", "n10", "p1"])
+    return spice.figures(output, ["jn", "jp", "n1", "n10", "p1", "cgg_sum", "cgd_sum", "cgg_ac", "cgd_ac"])
 
 
 # DIFFUSION UNITS
@@ -83,6 +97,12 @@ def test_junction_areas_are_scaled(tt_run, device, name):
     # Unscaled as/ps would be read as m2 and m and give about 1e12 times the hand value.
     hand = hand_junction_current(device, corners.CORNERS["tt"].temp)
     assert tt_run[name] == pytest.approx(hand, rel=0.01)
+
+
+# GATE CAPACITANCES
+def test_overlaps_complete_the_gate_capacitances(tt_run):
+    assert tt_run["cgg_sum"] == pytest.approx(tt_run["cgg_ac"], rel=0.01)
+    assert tt_run["cgd_sum"] == pytest.approx(tt_run["cgd_ac"], rel=0.01)
 
 
 # PLAN POINTS
