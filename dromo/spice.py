@@ -7,8 +7,8 @@ import subprocess
 from pathlib import Path
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
-ERROR_LINE = re.compile(r"^\s*(error\b|warning from checkvalid|.*\btimestep too small\b|.*\bsingular matrix\b)",
-                        re.IGNORECASE)
+ERROR_LINE = re.compile(r"^\s*(error\b|warning from checkvalid|.*\btimestep too small\b|.*\bsingular matrix\b"
+                        r"|warning: .* instance line, ignored)", re.IGNORECASE)
 # The sign-off runs start ngspice with these settings, so the study's decks do too.
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
