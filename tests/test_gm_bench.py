@@ -101,3 +101,13 @@ def test_broken_standin_raises(tmp_path, pattern, replacement):
         simulate(cells_text, tmp_path)
     with pytest.raises(ValueError):
         parse_figures(failure.value.output, FIGURES)
+
+
+# UNBALANCED CELL
+def test_no_figure_without_a_balanced_trip_point(tmp_path):
+    cells_text, count = re.subn(r"gbp VSS XOUT VCORE BP 2u\n", "", STANDIN.read_text())
+    assert count == 2
+    output = simulate(cells_text, tmp_path)
+    assert "no figure" in output
+    with pytest.raises(ValueError, match="not printed"):
+        parse_figures(output, FIGURES)

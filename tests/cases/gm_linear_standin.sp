@@ -1,4 +1,5 @@
-* Linear stand-ins for xo_core and xo_core_plain, with gm and gds values chosen for the gm bench test
+* Linear stand-ins for xo_core and xo_core_plain, with gm and gds values chosen for the gm bench test;
+* gbp lets BP's source set XOUT's DC level as MP's n-well does, so that the bench's servo finds a balance
 
 * GM 2.0 uS, GDS 0.25 uS
 .subckt xo_core XIN XOUT VCORE VDD VSS BP BN
@@ -8,6 +9,7 @@ rf XIN XOUT 1e12
 rcore VCORE VSS 1e12
 rvdd VDD VSS 1e12
 rbp BP VSS 1e12
+gbp VSS XOUT VCORE BP 2u
 rbn BN VSS 1e12
 .ends xo_core
 
@@ -19,5 +21,6 @@ rf XIN XOUT 1e12
 rcore VCORE VSS 1e12
 rvdd VDD VSS 1e12
 rbp BP VSS 1e12
+gbp VSS XOUT VCORE BP 2u
 rbn BN VSS 1e12
 .ends xo_core_plain
