@@ -3,7 +3,7 @@
 # XO_CORE
 # width is per finger; the device's total width is width times fingers
 MN = {"device": "nfet_01v8_lvt", "width": 10.0, "length": 1.25, "fingers": 220, "rows": 4}
-MP = {"device": "pfet_01v8_lvt", "width": 10.0, "length": 0.35, "fingers": 20, "rows": 1}
+MP = {"device": "pfet_01v8_lvt", "width": 10.0, "length": 0.35, "fingers": 30, "rows": 1}
 MFN = {"device": "nfet_01v8_lvt", "width": 4.2, "length": 0.5, "fingers": 2}
 MFP = {"device": "pfet_01v8_lvt", "width": 0.42, "length": 0.5, "fingers": 1}
 RF = {"device": "pfet_01v8_lvt", "width": 0.42, "length": 1.0}   # each of the two series devices
