@@ -7,8 +7,9 @@ import gdstk
 from . import design
 from .geometry import label, rect, via_stack
 from .mim import mim_array
-from .primitives import inverter, nmos_dnw_tile, place, pmos_tile, pseudo_resistor
+from .primitives import inverter, place, pseudo_resistor
 from .tech import LAYERS, RULES, snap
+from .tiles import nmos_dnw_tile, pmos_tile
 
 CELLS = ("xo_core", "xo_core_plain")
 
@@ -39,9 +40,10 @@ class Router:
                    for (bx0, by0), (bx1, by1) in self.via1)
 
     def free(self, x0, x1, net, prefer=None, y=None):
-        """Return a riser position inside [x0, x1] at least RISER_PITCH from other nets' risers.
+        """Return a riser position inside [x0, x1] at least RISER_PITCH from every other riser.
 
-        With y, the position must also keep a via1 at y clear of the via1 already drawn.
+        A riser of the same net may also share a position exactly. With y, the position must
+        also keep a via1 at y clear of the via1 already drawn.
         """
         low, high = snap(x0 + RISER / 2 + 0.05), snap(x1 - RISER / 2 - 0.05)
         if high < low:
@@ -50,7 +52,7 @@ class Router:
         for step in range(0, 4000):
             for x in (start + step * 0.05, start - step * 0.05):
                 x = snap(x)
-                if low <= x <= high and all(abs(x - other) >= RISER_PITCH or name == net
+                if low <= x <= high and all(abs(x - other) >= RISER_PITCH or (name == net and x == other)
                                             for other, name in self.used) \
                         and (y is None or self.clear_of_via1(x, y)):
                     return x
@@ -103,18 +105,21 @@ def xo_core(plain=False):
 
     # DEVICE ROW
     tiles = {
-        "MN": nmos_dnw_tile(f"{name}_mn", design.MN["width"], design.MN["length"], design.MN["fingers"]),
-        "MP": pmos_tile(f"{name}_mp", design.MP["width"], design.MP["length"], design.MP["fingers"]),
+        "MN": nmos_dnw_tile(f"{name}_mn", design.MN["width"], design.MN["length"], design.MN["fingers"],
+                            rows=design.MN["rows"]),
+        "MP": pmos_tile(f"{name}_mp", design.MP["width"], design.MP["length"], design.MP["fingers"],
+                        rows=design.MP["rows"]),
         "MF": inverter(f"{name}_mf", n=(design.MFN["width"], design.MFN["length"], design.MFN["fingers"]),
                        p=(design.MFP["width"], design.MFP["length"], design.MFP["fingers"])),
         "RF": pseudo_resistor(f"{name}_rf", design.RF["width"], design.RF["length"]),
     }
-    pins, x, row_top = {}, 0.0, 0.0
+    # Tiles are aligned at their top edges to keep the risers of the short ones short.
+    row_top = max(tile.bbox[3] - tile.bbox[1] for tile in tiles.values())
+    pins, x = {}, 0.0
     for key, tile in tiles.items():
-        x0, y0, x1, y1 = tile.bbox
-        pins[key] = place(cell, tile, x - x0, -y0)
+        x0, _, x1, y1 = tile.bbox
+        pins[key] = place(cell, tile, x - x0, row_top - y1)
         x = snap(x + (x1 - x0) + TILE_GAP)
-        row_top = max(row_top, y1 - y0)
     row_right = x - TILE_GAP
 
     # CHANNEL

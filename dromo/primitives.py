@@ -1,4 +1,4 @@
-"""Transistor, tap ring and tile generators."""
+"""Transistor, tap ring, inverter and pseudo-resistor generators."""
 
 import math
 from dataclasses import dataclass, field
@@ -42,6 +42,8 @@ def check_size(width, length):
     for name, value in (("width", width), ("length", length)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ValueError(f"transistor {name} must be a finite number of um, got {value!r}")
+        if abs(snap(value) - value) > 1e-9:
+            raise ValueError(f"transistor {name} {value} um is off the {GRID} um grid")
     if width < WIDTH_MIN - 1e-9:
         raise ValueError(f"finger width {width} um is below {WIDTH_MIN} um")
     if length < LENGTH_MIN - 1e-9:
@@ -288,68 +290,6 @@ def tap_ring(name, kind, x0, y0, x1, y1, spacing=RULES["difftap.3"], pin=None):
     if pin is None:
         pin = "SUB" if kind == "p" else "NW"
     return Device(cell, {pin: ("met1",) + sides[0]})
-
-
-# TILES
-def _transistor_in(name, polarity, width, length, fingers):
-    """Start a tile with a transistor whose gate is brought up to met2 for routing over the rings."""
-    device = mos(f"{name}_m{polarity}", polarity, width, length, fingers)
-    cell = gdstk.Cell(name)
-    pins = place(cell, device)
-    pins["G"] = _gate_to_met2(cell, pins["G"][1:])
-    return cell, pins
-
-
-def nmos_dnw_tile(name, width, length, fingers, keepout=RULES["nwell.7"]):
-    """Draw an lvt nFET in an isolated p-well over deep nwell, with its bulk, well and guard rings.
-
-    From the inside out: the transistor, a p-tap ring on the isolated p-well (pin B), the nwell
-    ring over the deep nwell edge with its n-tap ring (pin NW) and a p-tap guard ring on the
-    substrate (pin SUB). The guard ring's outer edge lies keepout um past the deep nwell. With the
-    default, another cell's nwell may be placed right at the tile's edge (nwell.7).
-    """
-    if isinstance(keepout, bool) or not isinstance(keepout, (int, float)) or not keepout >= 0:
-        raise ValueError(f"keepout must be a non-negative number of um, got {keepout!r}")
-    cell, pins = _transistor_in(name, "n", width, length, fingers)
-
-    # BULK RING
-    inner, bulk_sides = _ring(cell, "p", *_grow(_bbox(cell), RULES["difftap.3"]))
-
-    # DEEP NWELL AND ITS WELL RING
-    well_in = _grow(inner, RULES["difftap.11"])
-    deep = _grow(well_in, RULES["nwell.5b"])
-    well_out = _grow(deep, RULES["nwell.5a"])
-    ring_width = RULES["nwell.5a"] + RULES["nwell.5b"]
-    well_tap = _grow(well_in, snap((ring_width - TAP_WIDTH) / 2))
-    rect(cell, "dnwell", *deep)
-    _frame(cell, "nwell", well_out, well_in)
-    _, well_sides = _ring(cell, "n", *well_tap)
-
-    # GUARD RING
-    clearance = max(RULES["nwell.5a"] + RULES["difftap.11"], keepout - TAP_WIDTH)
-    _, guard_sides = _ring(cell, "p", *_grow(deep, clearance))
-
-    pins["B"] = ("met1",) + bulk_sides[0]
-    pins["NW"] = ("met1",) + well_sides[0]
-    pins["SUB"] = ("met1",) + guard_sides[0]
-    return _to_origin(Device(cell, pins))
-
-
-def pmos_tile(name, width, length, fingers, guard=True):
-    """Draw an lvt pFET in its own nwell with an n-tap ring as its bulk (pin B).
-
-    With guard, a p-tap ring on the substrate (pin SUB) is drawn around the nwell.
-    """
-    cell, pins = _transistor_in(name, "p", width, length, fingers)
-
-    outer, sides = _ring(cell, "n", *_grow(_bbox(cell), RULES["difftap.3"]))
-    well = _grow(outer, RULES["difftap.10"])
-    rect(cell, "nwell", *well)
-    pins["B"] = ("met1",) + sides[0]
-    if guard:
-        _, guard_sides = _ring(cell, "p", *_grow(well, RULES["difftap.11"]))
-        pins["SUB"] = ("met1",) + guard_sides[0]
-    return _to_origin(Device(cell, pins))
 
 
 def inverter(name, n=(4.2, 0.5, 2), p=(0.42, 0.5, 1)):

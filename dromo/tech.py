@@ -128,6 +128,8 @@ RULES = {
     "capm.5": 0.14,         # capm spacing to via3 outside it
     "capm.8": 0.14,         # via2 spacing to capm (Magic codes 0.1 from its via2 contact)
     "capm.11": 0.5,         # capm spacing to unrelated met3
+    "LU.2.1": 15.0,         # n-diff distance to a p-tap in deep nwell (Magic only)
+    "LU.3": 15.0,           # p-diff distance to an n-tap (Magic only)
 }
 
 # DEVICES

@@ -49,6 +49,22 @@ def test_dnw_encloses_mn(cells):
     assert len(shapes(cell, "dnwell")) == 1
 
 
+@pytest.mark.parametrize("plain", [False, True])
+@pytest.mark.parametrize("size", [design.MN, design.MP], ids=["MN", "MP"])
+def test_devices_are_drawn_in_their_rows(cells, plain, size):
+    cell = cells[plain]
+    gates = gdstk.boolean(shapes(cell, "diff"), shapes(cell, "poly"), "and")
+    own = [gate for gate in gates if abs(gate.area() - size["width"] * size["length"]) < 1e-6]
+    assert len(own) == size["fingers"]
+    rows = {round(gate.bounding_box()[0][1], 3) for gate in own}
+    assert len(rows) == size["rows"]
+
+
+def test_core_is_no_strip(cells):
+    (x0, y0), (x1, y1) = cells[False].bounding_box()
+    assert max(x1 - x0, y1 - y0) < 1.5 * min(x1 - x0, y1 - y0)
+
+
 def test_mim_only_in_the_full_cell(cells):
     units = len(shapes(cells[False], "capm"))
     assert units >= design.C1["units"] + design.C2["units"]

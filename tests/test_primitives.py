@@ -4,9 +4,8 @@ import gdstk
 import pytest
 
 from dromo import primitives
-from dromo.primitives import (
-    Device, inverter, label_pins, mos, nmos_dnw_tile, pmos_tile, pseudo_resistor, tap_ring,
-)
+from dromo.primitives import Device, inverter, label_pins, mos, pseudo_resistor, tap_ring
+from dromo.tiles import nmos_dnw_tile, pmos_tile
 from dromo.tech import GRID, LAYERS, RULES
 
 
@@ -40,6 +39,45 @@ def core_pmos():
     return pmos_tile("mp_core", 5, 0.5, 4)
 
 
+@pytest.fixture(scope="module")
+def row_tile():
+    return nmos_dnw_tile("mn_rows", 10, 1.0, 20, rows=4)
+
+
+def net_pieces(device):
+    """Merged met2 of a tile, one polygon per transistor pin, keyed by the pin that it carries."""
+    pieces = {}
+    for polygon in gdstk.boolean(shapes(device.cell, "met2"), [], "or"):
+        names = [name for name, (layer, x0, y0, x1, y1) in device.pins.items()
+                 if layer == "met2" and polygon.contain(((x0 + x1) / 2, (y0 + y1) / 2))]
+        assert len(names) == 1, names
+        pieces[names[0]] = polygon
+    return pieces
+
+
+def region_nets(device):
+    """For each diffusion row from the bottom, the pin net that each region's met1 reaches through via1."""
+    pieces = net_pieces(device)
+    met1 = gdstk.boolean(shapes(device.cell, "met1"), [], "or")
+    vias = [polygon.bounding_box() for polygon in shapes(device.cell, "via1")]
+    rows = []
+    for diffusion in sorted(shapes(device.cell, "diff"), key=lambda polygon: polygon.bounding_box()[0][1]):
+        (dx0, dy0), (dx1, dy1) = diffusion.bounding_box()
+        columns = sorted({round((x0 + x1) / 2, 3) for (x0, y0), (x1, y1) in
+                          (polygon.bounding_box() for polygon in shapes(device.cell, "li"))
+                          if dx0 < x0 and x1 < dx1 and y0 < dy1 and y1 > dy0})
+        nets = []
+        for x in columns:
+            stub = next(polygon for polygon in met1 if polygon.contain((x, (dy0 + dy1) / 2)))
+            centres = [((x0 + x1) / 2, (y0 + y1) / 2) for (x0, y0), (x1, y1) in vias]
+            reached = {name for name, piece in pieces.items()
+                       for centre in centres if stub.contain(centre) and piece.contain(centre)}
+            assert len(reached) == 1, (x, reached)
+            nets.append(reached.pop())
+        rows.append(nets)
+    return rows
+
+
 # SIZE CHECKS
 def test_sizes_at_the_limits_pass():
     device = mos("edge", "n", 0.42, 0.35)
@@ -69,6 +107,15 @@ def test_sizes_below_the_limits_raise(width, length, text):
 def test_garbled_input_raises(polarity, width, length, fingers):
     with pytest.raises(ValueError):
         mos("bad", polarity, width, length, fingers)
+
+
+def test_off_grid_sizes_raise():
+    with pytest.raises(ValueError, match="width 1.003 um is off the 0.005 um grid"):
+        mos("off", "n", 1.003, 0.5)
+    with pytest.raises(ValueError, match="length 0.502 um is off the 0.005 um grid"):
+        nmos_dnw_tile("off", 1.0, 0.502, 2, rows=2)
+    with pytest.raises(ValueError, match="finger width 0.4 um is below 0.42 um"):
+        nmos_dnw_tile("small", 0.4, 0.5, 2, rows=2)
 
 
 def test_garbled_tile_input_raises():
@@ -159,6 +206,69 @@ def test_compact_dnw_tile_is_smaller(core_tile):
     assert compact.bbox[2] < core_tile.bbox[2] - 2 * 3.0
 
 
+# ROWS
+@pytest.mark.parametrize("rows", [0, -2, 1.5, True, "2", None])
+def test_bad_rows_raise(rows):
+    with pytest.raises(ValueError, match="rows must be a positive integer"):
+        nmos_dnw_tile("bad", 10, 1.0, 8, rows=rows)
+    with pytest.raises(ValueError, match="rows must be a positive integer"):
+        pmos_tile("bad", 10, 1.0, 8, rows=rows)
+
+
+def test_rows_that_do_not_split_the_fingers_raise():
+    with pytest.raises(ValueError, match="rows = 3 does not split fingers = 20 evenly"):
+        nmos_dnw_tile("bad", 10, 1.0, 20, rows=3)
+    with pytest.raises(ValueError, match="rows = 4 does not split fingers = 18 evenly"):
+        pmos_tile("bad", 10, 0.35, 18, rows=4)
+
+
+def test_rows_are_stacked_in_one_deep_nwell(row_tile):
+    cell = row_tile.cell
+    diffusion = shapes(cell, "diff")
+    assert len(diffusion) == 4
+    assert len({round(p.bounding_box()[0][0], 3) for p in diffusion}) == 1
+    gates = gdstk.boolean(diffusion, shapes(cell, "poly"), "and")
+    assert len(gates) == 20
+    assert all(math.isclose(gate.area(), 10 * 1.0, abs_tol=1e-6) for gate in gates)
+    assert len(shapes(cell, "dnwell")) == 1
+    assert uncovered(diffusion, shapes(cell, "dnwell")) < 1e-9
+    assert set(row_tile.pins) == {"D", "G", "S", "B", "NW", "SUB"}
+
+
+def test_rows_are_joined_on_met2(row_tile):
+    pieces = net_pieces(row_tile)
+    assert set(pieces) == {"S", "D", "G"}
+    assert len(gdstk.boolean(shapes(row_tile.cell, "met2"), [], "or")) == 3
+    centres = [((x0 + x1) / 2, (y0 + y1) / 2) for (x0, y0), (x1, y1) in
+               (polygon.bounding_box() for polygon in shapes(row_tile.cell, "via1"))]
+    assert sum(pieces["G"].contain(centre) for centre in centres) == 4
+
+
+@pytest.mark.parametrize("fingers, rows", [(20, 4), (12, 3), (8, 2), (5, 1)])
+def test_regions_alternate_source_and_drain_in_every_row(fingers, rows):
+    tile = nmos_dnw_tile("mn_alternate", 2.0, 0.5, fingers, rows=rows)
+    nets = region_nets(tile)
+    assert len(nets) == rows
+    for row in nets:
+        assert row == ["S" if region % 2 == 0 else "D" for region in range(fingers // rows + 1)]
+
+
+def test_every_diffusion_is_near_a_bulk_tap():
+    long_rows = [(nmos_dnw_tile("mn_long", 10, 1.0, 160, rows=4), "LU.2.1"),
+                 (pmos_tile("mp_long", 10, 1.0, 120, rows=3), "LU.3")]
+    for tile, rule in long_rows:
+        reach = gdstk.offset(shapes(tile.cell, "tap"), RULES[rule], join="round", tolerance=0.001)
+        assert uncovered(shapes(tile.cell, "diff"), reach) < 1e-9, rule
+        near = gdstk.offset(shapes(tile.cell, "tap"), RULES["difftap.3"] - GRID, join="miter")
+        assert not gdstk.boolean(near, shapes(tile.cell, "diff"), "and")
+
+
+def test_one_row_is_the_plain_tile(core_tile):
+    again = nmos_dnw_tile("mn_core", 10, 0.5, 40, rows=1)
+    assert again.bbox == core_tile.bbox
+    assert again.pins == core_tile.pins
+
+
 # PMOS TILE
 def test_nwell_encloses_pfet_and_taps(core_pmos):
     wells = shapes(core_pmos.cell, "nwell")
@@ -207,6 +317,8 @@ GENERATORS = [
     lambda: tap_ring("r", "n", 0, 0, 2, 2),
     lambda: nmos_dnw_tile("t", 0.42, 0.355, 3),
     lambda: pmos_tile("p", 1.235, 0.5, 2),
+    lambda: nmos_dnw_tile("t3", 0.42, 0.355, 6, rows=3),
+    lambda: pmos_tile("p2", 1.235, 0.5, 4, rows=2),
     lambda: inverter("i", n=(1.0, 0.35, 3), p=(0.5, 0.505, 2)),
     lambda: pseudo_resistor("q", 0.425, 1.235),
 ]
@@ -234,9 +346,9 @@ def test_labels_land_on_pin_metal(make):
         assert gdstk.inside([texts[name].origin], shapes(device.cell, layer))[0]
 
 
-@pytest.mark.parametrize("size", [(0.42, 0.35, 1), (1.235, 0.355, 2)])
-def test_cuts_keep_their_size_and_spacing(size):
-    device = nmos_dnw_tile("t", *size)
+@pytest.mark.parametrize("size, rows", [((0.42, 0.35, 1), 1), ((1.235, 0.355, 2), 1), ((1.0, 0.5, 6), 3)])
+def test_cuts_keep_their_size_and_spacing(size, rows):
+    device = nmos_dnw_tile("t", *size, rows=rows)
     for layer, space in (("licon", RULES["licon.2"]), ("mcon", RULES["ct.2"])):
         cuts = shapes(device.cell, layer)
         for cut in cuts:

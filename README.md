@@ -35,7 +35,7 @@ is listed in `signoff/pending`, which is not a sign-off.
 
 | Folder | Contents |
 |---|---|
-| `dromo/` | `tech` (layers and rules), `geometry`, `primitives`, `mim`, `blocks` (layouts), `schematics` and `netlist` (the SPICE writer), `design` (sizes), `build` |
+| `dromo/` | `tech` (layers and rules), `geometry`, `primitives`, `tiles` (transistors in their wells and rings), `mim`, `blocks` (layouts), `schematics` and `netlist` (the SPICE writer), `design` (sizes), `build` |
 | `benches/` | ngspice decks run by `signoff` |
 | `signoff/` | `xo32k.toml`, the locked limits and the open items in `pending` |
 | `tests/` | pytest; `cases/` holds inputs that we wrote |
