@@ -22,12 +22,16 @@ def diffusion(width, fingers, finger):
 
 
 def add_mos(subckt, name, size, drain, gate, source, bulk):
-    """Add one instance a finger; regions alternate source and drain, so odd fingers face the other way."""
-    fingers = size["fingers"]
+    """Add one instance a finger, row by row; regions alternate source and drain from each row's left end."""
+    fingers, rows = size["fingers"], size.get("rows", 1)
+    if fingers % rows:
+        raise ValueError(f"{name}: rows = {rows} does not split fingers = {fingers} evenly")
+    per_row = fingers // rows
     for finger in range(fingers):
-        pins = (drain, gate, source, bulk) if finger % 2 == 0 else (source, gate, drain, bulk)
+        place = finger % per_row
+        pins = (drain, gate, source, bulk) if place % 2 == 0 else (source, gate, drain, bulk)
         subckt.add(f"{name}_{finger}", size["device"], pins, w=size["width"], l=size["length"],
-                   **diffusion(size["width"], fingers, finger))
+                   **diffusion(size["width"], per_row, place))
 
 
 def add_mim(subckt, name, size, top, bottom):

@@ -254,11 +254,11 @@ def test_pulling_and_allowed_load_change():
 # SCHEMATIC CHECK
 # Each figure is summed over every finger that design.py gives the device.
 DEVICES_READ = {"mn": design.MN, "mp": design.MP, "mfn": design.MFN, "mfp": design.MFP}
-OPERATING = ("gm", "gmbs", "gds", "cbb", "cdd", "cgg")
+OPERATING = ("gm", "gmbs", "gds", "cbb", "cdd", "cgg", "gbs", "gbd")
 ADMITTANCES = tuple(f"y{port}_{part}" for port in ("11", "12", "21", "22") for part in ("real", "imag"))
 BULK_GAINS = ("afp_mag", "afn_mag", "afp_real", "afn_real")
-SCHEMATIC_LOAD = 10.5e-12 + CRYSTAL.cpin
-PULL = 1e9
+SCHEMATIC_LOAD = (4e-12 + CRYSTAL.cpin, 12e-12 + CRYSTAL.cpin)   # XIN, XOUT
+PULL = 1e8
 
 
 def finger_sums():
@@ -291,14 +291,14 @@ def schematic(tmp_path_factory):
     loop = sizing.loop_gain_per_bulk(found["gmbs_mp"], found["gmbs_mn"], gds, found["afp_mag"], found["afn_mag"])
     in_phase = sizing.loop_gain_per_bulk(found["gmbs_mp"], found["gmbs_mn"], gds,
                                          -found["afp_real"], -found["afn_real"])
-    core = (y["11"] - 1j * sizing.OMEGA * SCHEMATIC_LOAD, y["12"], y["21"], y["22"] - 1j * sizing.OMEGA * SCHEMATIC_LOAD)
+    core = (y["11"] - 1j * sizing.OMEGA * SCHEMATIC_LOAD[0], y["12"], y["21"], y["22"] - 1j * sizing.OMEGA * SCHEMATIC_LOAD[1])
     figures = {
         "gm": gm, "gds": gds, "gmbp": found["gmbs_mp"], "gmbn": found["gmbs_mn"],
         "afp": found["afp_mag"], "afn": found["afn_mag"], "loop_gain": loop, "in_phase_loop_gain": in_phase,
         "y21_real": y["21"].real, "y22_real": y["22"].real, "gmeq_ac": y["21"].real - y["22"].real,
         "gmeq_admittance": sizing.admittance_gmeq(gm, gds, loop),
         "gmeq_inverter": sizing.inverter_gmeq(gm, gds),
-        "rneg_ratio": sizing.rneg_ratio(core, SCHEMATIC_LOAD, SCHEMATIC_LOAD, CRYSTAL.c0, CRYSTAL.rm),
+        "rneg_ratio": sizing.rneg_ratio(core, *SCHEMATIC_LOAD, CRYSTAL.c0, CRYSTAL.rm),
         "external_load_for_cl": sizing.load_per_pin(core, CRYSTAL.c0, CRYSTAL.cl),
     }
     if loop < 1:
@@ -306,14 +306,19 @@ def schematic(tmp_path_factory):
 
     capacitance = {name: unit_capacitance(size["width"], size["length"]) * size["units"] * 1e-15
                    for name, size in (("c1", design.C1), ("c2", design.C2))}
-    bulks = (sizing.Bulk(found["gmbs_mp"], capacitance["c1"], found["cbb_mp"], PULL),
-             sizing.Bulk(found["gmbs_mn"], capacitance["c2"], found["cbb_mn"], PULL))
+    # A forward-biased bulk is held by its junctions as well as by the pull.
+    def held(label):
+        return 1 / (1 / PULL + found[f"gbs_{label}"] + found[f"gbd_{label}"])
+
+    bulks = (sizing.Bulk(found["gmbs_mp"], capacitance["c1"], found["cbb_mp"], held("mp")),
+             sizing.Bulk(found["gmbs_mn"], capacitance["c2"], found["cbb_mn"], held("mn")))
     cfb = sizing.fb_load(capacitance["c1"], found["cbb_mp"], capacitance["c2"], found["cbb_mn"],
                          found["cdd_mfn"] + found["cdd_mfp"])
-    cout = SCHEMATIC_LOAD + found["cdd_mn"] + found["cdd_mp"] + found["cgg_mfn"] + found["cgg_mfp"]
+    cout = SCHEMATIC_LOAD[1] + found["cdd_mn"] + found["cdd_mp"] + found["cgg_mfn"] + found["cgg_mfp"]
     loop_model = sizing.BulkLoop(found["gm_mfn"] + found["gm_mfp"], found["gds_mfn"] + found["gds_mfp"], cfb, gds,
                                  cout, bulks)
     figures["bulk_loop"] = sizing.bulk_loop_response(loop_model)
+    figures["bulk_held_mp"], figures["bulk_held_mn"] = held("mp"), held("mn")
 
     for name, value in figures.items():
         print(f"{name} = {value}")
@@ -337,7 +342,7 @@ def test_schematic_gmeq_follows_equation_1(schematic):
     assert 0.7 < schematic["gmeq_equation_1"] / schematic["gmeq_ac"] < 1.4
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed as miss:xo_core_settles in signoff/pending")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed as miss:bulk_loop_bound in signoff/pending")
 def test_schematic_bulk_loop_below_one(schematic):
     try:
         sizing.check_bulk_loop(schematic["bulk_loop"])

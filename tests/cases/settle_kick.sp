@@ -1,24 +1,34 @@
-* xo_core settling after a small kick, a deck written for tests/test_settle.py; {CORNER}, {TEMP}, {NETLIST} and {CELL} are filled in by the test
-.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice {CORNER}
-.temp {TEMP}
-.include {NETLIST}
-.option num_threads=1
-.param vdd=0.3
+* xo_core settling after a small kick at the start-up point, a deck body for tests/test_settle.py, which puts the corner's models and the cell before it
+.csparam vhalf={vdd/2}
+.csparam vbp_top={vdd18}
 
-* START-UP POINT, SAME BULK PULLS AS THE GM BENCH
+* START-UP POINT, SAME BULK PULLS AND LOADS AS THE GM BENCH
 vdd vdd 0 {vdd}
 xcell xin xout vdd vdd 0 bp bn {CELL}
-rbp bp 0 1g
-rbn bn vdd 1g
-cin xin 0 11.5p
-cout xout 0 11.5p
+vbp bp_source 0 {vdd}
+vbn bn_source 0 {vdd}
+rbp bp bp_source 100meg
+rbn bn bn_source 100meg
+cin xin 0 5p
+cout xout 0 13p
 
-* 20 fC into XOUT, about 1.7 mV
+* 20 fC into XOUT, about 1.5 mV
 ikick 0 xout pulse(0 1n 1u 1u 1u 20u 1)
 
 .control
 optran 1 1 1 0 10u 0
-op
+let low = 0
+let high = vbp_top
+repeat 24
+  let middle = (low + high) / 2
+  alter vbp dc = $&middle
+  op
+  if v(xout) > vhalf
+    let low = middle
+  else
+    let high = middle
+  end
+end
 let xout_op = v(xout)
 print xout_op
 tran 20u 40m 0 20u

@@ -4,18 +4,20 @@ xo_core schematic at the start-up point, operating point and admittances at 32.7
 * sum over the fingers of one device.
 {MODELS}
 .include {NETLIST}
+.csparam vhalf={vdd/2}
+.csparam vbp_top={vdd18}
 
 * SUPPLY AND CELL
 vdd vdd 0 {vdd}
 xcell xin xout vdd vdd 0 bp bn xo_core
 
-* BULK PULLS AS IN THE GM BENCH
-rbp bp 0 1g
-rbn bn vdd 1g
-
-* LOAD CAPACITORS
-cin xin 0 {10.5p + xtal_cpin}
-cout xout 0 {10.5p + xtal_cpin}
+* BULK PULLS AND LOADS AS IN THE GM BENCH
+vbp bp_source 0 {vdd}
+vbn bn_source 0 {vdd}
+rbp bp bp_source 100meg
+rbn bn bn_source 100meg
+cin xin 0 {4p + xtal_cpin}
+cout xout 0 {12p + xtal_cpin}
 
 * AC CURRENT INJECTION
 iin 0 xin dc 0 ac 1
@@ -24,7 +26,20 @@ iout 0 xout dc 0 ac 0
 .control
 * A failed operating point must stop the run rather than fall back to a short transient.
 optran 1 1 1 0 10u 0
-op
+
+* BALANCE SERVO, AS IN THE GM BENCH
+let low = 0
+let high = vbp_top
+repeat 24
+  let middle = (low + high) / 2
+  alter vbp dc = $&middle
+  op
+  if v(xout) > vhalf
+    let low = middle
+  else
+    let high = middle
+  end
+end
 {DEVICE_FIGURES}
 
 * Z MATRIX COLUMNS
