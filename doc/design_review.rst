@@ -1,11 +1,11 @@
 Design review table
 ===================
 
-Three reviewers read the plan of xo32k before any design work and reported eleven faults. This
-table keeps each one in our own words, with what we did about it and what now covers it.
-Cases that we found ourselves follow from number 12. An
-entry of "not built yet" means that no test or run covers the case today, and the matching
-row stands in ``signoff/pending``.
+Three reviewers read the plan of xo32k before any design work, and two more rounds followed the
+first landing. This table keeps each of their findings in our own words, with its number from
+the plan's review, what we did about it and what now covers it. Cases that we found ourselves
+follow from number 32. An entry of "not built yet" means that no test or run covers the case
+today, and the matching row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -17,94 +17,238 @@ row stands in ``signoff/pending``.
      - Fix, or the reason for none
      - Covered by
    * - 1
-     - The bulk feedback only scales gds by (1 - L), so with gm/gds near 16.5 at 0.3 V the
-       boost stays under about 1.07 while L is below 1. The paper's equation (1) and the
-       admittance form part ways once L exceeds about 0.2.
+     - The bulk feedback only scales gds by (1 - L), so with gm/gds near 16 at 0.3 V the boost
+       stays near 1.07 while L is below 1, and the paper's equation (1) parts from the admittance
+       form once L grows.
      - high
-     - The gm bench measures Gm,eq of xo_core against xo_core_plain at the same DC point.
-       At the start-up point the boost is 1.059 at tt, 1.075 at ss_cold and 1.44 at ff_hot
-       (``doc/gm_bench.md``). The steady operating point, the loop gain and the check of
-       equation (1) come with the sizing study. ``spec:gm_boost`` stays pending.
-     - ``benches/gm.sp`` at all three corners on the extracted netlists, in
-       ``signoff run``; the study and the sizing tests are not built yet
+     - Out of reach with this cell so far. With L below 1 at every start-up and throttled point
+       from 0.12 to 0.5 V, Af may be at most 0.182 and the boost at the throttled points of 0.12
+       and 0.15 V is 1.042 to 1.056. The gm bench reads 1.07 to 1.14 after extraction, and that
+       comes from gate-to-bulk coupling.
+       First attempt in ``doc/attempts/gm_boost.md``; ``spec:gm_boost`` stays pending.
+     - ``benches/gm.sp`` in ``signoff run`` on the extracted cells; ``tests/test_sizing.py``
+       (equation (1) against the .ac, listed as ``miss:xo_core_equation_1``); ``python -m
+       study.tables``, table Boost and loop gain
    * - 2
-     - A cross-coupled level shifter with 0 to 0.3 V gates never flips, and weak pull-ups
-       give unequal edges.
+     - A cross-coupled level shifter with 0 to 0.3 V gates never flips, and weak pull-ups give
+       unequal edges.
      - high
      - Two current-limited shifters, one per phase, into an SR latch on VDD18.
      - not built yet
    * - 3
-     - The regulator's filter settles in seconds, so a steady bench that waits for it reads
-       an unthrottled core.
+     - The regulator's filter settles in seconds, so a steady bench that waits for it reads an
+       unthrottled core.
      - high
-     - A two-variable search on Im and VCTRL, preset on labelled nets.
+     - A search on the slow state, preset on labelled nets.
      - not built yet
    * - 4
-     - A 256-cycle crystal transient moves the envelope by under 2 %, so it cannot check
-       the swing.
+     - A 256-cycle crystal transient moves the envelope by under 2 %, so it cannot check the swing.
      - medium
-     - Presets at 0.7, 1.0 and 1.4 times the steady amplitude, judged by the envelope's
-       growth rate.
+     - Presets at 0.7, 1.0 and 1.4 times the steady amplitude, judged by the envelope's growth
+       rate.
      - not built yet
    * - 5
-     - Forward body bias through a pseudo-resistor collapses, and at ff_hot the forward
-       junction conductance swamps w C2.
+     - Forward body bias through a pseudo-resistor collapses, and at ff_hot the forward junction
+       conductance swamps w C2.
      - medium
-     - The bulks of MP and MN are ports of xo_core, so the bias network stays outside the
-       cell until the study picks floating bulks or a pull of about 1 GOhm. The gm bench
-       pulls both cells' bulks through 1 GOhm toward the opposite rails.
-     - the gm bench (same pull on both cells); the op bench and the study are not built yet
+     - The bulks are pulled through 100 Mohm. BN pulled from VDD reaches 0.297 V at ss_cold, 0.237
+       V at tt and 0.089 V at ff_hot, where the junctions absorb the pull's current. The pull
+       itself is not drawn yet.
+     - ``python -m study.tables``, tables Balance servo and Slow loops; ``tests/test_gmin.py`` (the
+       levels against gmin); the op bench is not built yet
    * - 6
-     - At ss_cold the cell does not start (rneg_ratio 0.28 at 0.3 V), so swing, duty cycle
-       and line sensitivity fail there too.
+     - At ss_cold the cell did not start (rneg_ratio 0.28 at 0.3 V).
      - high
-     - None yet. The rows at ss_cold go through three recorded attempts, and the study
-       finds the lowest VDD at which ss_cold meets each row.
-     - the gm bench prints Gm,eq at ss_cold; zin, steady, line and the study are not
-       built yet
+     - The servo lets the width ratio be set for ss_cold. With 2200/1.25 and 300/0.35 the schematic
+       reaches rneg_ratio 5.34 at the ss_cold start-up point, 5 mV of header drop included. ss_cold
+       needs VDD of 0.21 V for rneg_ratio 1 and 0.293 V for 5.
+     - ``python -m study.tables``, tables Start-up point and ss_cold against VCORE; the zin, steady
+       and line benches are not built yet
    * - 7
-     - mn_quarter_width and c1_open cannot be caught while rneg_ratio fails at ss_cold and
-       gm_boost fails everywhere.
+     - mn_quarter_width and c1_open cannot be caught while their rows fail.
      - high for the flow
-     - Each fault is planted with the part that it tests and listed as pending while its
-       row is unmet. The design is never weakened to catch it. c1_open is planted with
-       xo_core and stands as ``xo32k:faults:c1_open``.
-     - ``tests/faults/c1_open.patch`` in ``signoff run`` (reported as unable to catch);
-       mn_quarter_width is not planted yet
+     - Each fault is planted with the part that it tests and listed as pending while its row is
+       unmet. c1_open stays as ``xo32k:faults:c1_open``.
+     - ``tests/faults/c1_open.patch`` in ``signoff run``; mn_quarter_width is not planted yet
    * - 8
-     - The Gm needed at ss_cold was taken from the tt load. The larger MIM and MN's gate
-       raise C to about 13.4 pF, so a ratio of 5 needs 1.92 uS.
+     - The Gm needed at ss_cold was taken from the tt load.
      - medium
-     - The load per pin is to be computed per corner from the MIM and the devices.
-     - ``doc/sizing.md`` (hand calculation); the sizing code is not built yet
+     - The sizing code takes the MIM at its corner value (1.122 at ss_cold, 0.884 at ff_hot,
+       measured on the kit's model) and the cell's own capacitances from its admittance.
+     - ``tests/test_sizing.py`` (coefficient and critical Gm against the hand calculation, full
+       matrix against an .ac stand-in); ``python -m study.tables``
    * - 9
      - Gm,eq taken as Rneg w^2 C^2 fails at ff_hot, where gds exceeds w C.
      - medium
-     - Gm,eq is read from the admittances at 32.768 kHz. With port currents into the cell it
-       is Re y21 - Re y22, which is the plan's "transconductance less output conductance";
-       the plan's written form -Re y21 - Re y22 has the opposite sign on y21.
-     - ``benches/gm.sp``; ``tests/test_gm_bench.py`` holds the bench's formula to a hand
-       calculation on a linear stand-in
+     - Gm,eq is Re y21 - Re y22 from the admittances at 32.768 kHz, with port currents into the
+       cell.
+     - ``benches/gm.sp``; ``tests/test_gm_bench.py`` against a linear stand-in
    * - 10
-     - At ff_hot the full-on cell overshoots the C0-limited optimum near 27 uS, and
-       rneg_ratio falls to 4.3.
+     - At ff_hot the full-on cell overshoots the C0-limited optimum.
      - medium
-     - The regulator's header is to cap the start-up Gm at ff_hot.
-     - not built yet
+     - The study finds rneg_ratio 5 at ff_hot only near VCORE 0.2 V (about 400 to 800 nA) with BN
+       pulled from VDD, and from 0.15 to 0.3 V with BN at VSS, so the header must cap the start-up
+       current there.
+     - ``python -m study.tables``, tables Balance servo and Start-up point; the regulator and zin
+       bench are not built yet
    * - 11
-     - The device table understated pfet_01v8_lvt at 0.15 V and ff_hot (27 against
-       190 nA/um).
+     - The device table understated pfet_01v8_lvt at ff_hot.
      - low
-     - The table in the plan was corrected.
-     - the device tables of the sizing study are not built yet
+     - The plan's table was corrected. Our own tables show that a 10 um pfet finger carries about a
+       sixth of the current per um of the plan's 1 um device.
+     - ``python -m study.devices``, ``doc/devices.md``; ``tests/test_devices.py``
    * - 12
-     - Found while sizing xo_core. Below the FB pole the feedback inverter has its full
-       intrinsic gain, and above the bulk pull's high-pass corner the bulks follow FB, so
-       between the two the bulk loop is positive feedback with a gain far above 1. After a
-       1.7 mV kick on XOUT the schematic relaxes over 161 mV at tt and 189 mV at ff, where
-       xo_core_plain settles to within 0.01 mV.
+     - Below the FB pole the feedback inverter keeps its full gain, so with 1 Gohm pulls the bulk
+       loop relaxed after a 1.7 mV kick (161 mV at tt).
      - high
-     - None yet. The loop gain must stay below 1 at every frequency, not only at
-       32.768 kHz, which bounds the bulk pull and the feedback inverter together. The sizing
-       study chooses them.
-     - ``tests/test_settle.py`` (listed as ``miss:xo_core_settles``)
+     - Pulls of 100 Mohm. The kick now settles at tt, ss_cold and ff_hot, and the same deck with 1
+       Gohm still relaxes at tt. The magnitude bound of the sizing code stays above 1 (case 33).
+     - ``tests/test_settle.py``
+   * - 13
+     - The regulator can hunt, because its filter, XIN's bias and the envelope lag alike in one
+       loop while the steady search finds the balance whether stable or not (also case 1 of the
+       second review of the plan).
+     - high
+     - loop_damping from the root's Jacobian and an envelope bench. The study's slow-loop table
+       gives the lags that the regulator's designer starts from.
+     - not built yet; ``xo32k:spec:loop_damping`` pending
+   * - 14
+     - A steady search on Im and VCTRL alone leaves XIN, the bulks and the squarer's input at their
+       presets (also case 2 of the second review).
+     - high
+     - Every slow node becomes an unknown of the search, with labelled nets.
+     - not built yet; ``unbuilt:bench:steady`` pending
+   * - 15
+     - gm_boost can pass at a VCORE where the oscillator never runs (also case 3 of the second
+       review). The study shows why: the boost falls from 1.16 to 1.12 at tt between VCORE 0.12 and
+       0.3 V.
+     - high
+     - The gm bench is to run the steady search first and print no boost without a root. Until then
+       it prints no figure when its servo stand-in cannot put XOUT at VDD/2.
+     - ``tests/test_gm_bench.py`` (no figure unbalanced); the steady search is not built yet
+   * - 16
+     - Width was said not to close the ss_cold gap.
+     - high
+     - Confirmed. ss_cold is bounded by capacitance, and width trades ss_cold against ff_hot (4.65
+       to 5.96 at ss_cold and 6.46 to 4.02 at ff_hot from 2000 to 2600 um at L 1.0).
+     - ``python -m study.tables``, table Widths and lengths
+   * - 17
+     - VCTRL as an unknown gives the Jacobian a duplicate column.
+     - high
+     - Only nodes much slower than an evaluation are unknowns.
+     - not built yet
+   * - 18
+     - A drift read from two cycle averages is noise.
+     - high
+     - Residuals are currents in each node's DC path.
+     - not built yet
+   * - 19
+     - The gm bench cannot force the root's XIN average.
+     - medium
+     - Hold VCORE and the bulk averages and print the trip offset.
+     - not built yet
+   * - 20
+     - The CI budget rested on one cost figure.
+     - medium
+     - Measured when the steady search lands.
+     - not built yet
+   * - 21
+     - The envelope bench's minimum swing was its start value.
+     - low
+     - Count from the first time the swing exceeds the squarer's need.
+     - not built yet
+   * - 22
+     - The start-up current has no bias that holds its window.
+     - high
+     - The study gives the window: at least 151 nA of header saturation current at ss_cold and 400
+       to 800 nA at ff_hot with BN from VDD, so the start-up current must rise by 2.6 to 5 times
+       from ss_cold to ff_hot, more than a PTAT bias alone gives.
+     - ``python -m study.tables``, table Start-up point; the regulator is not built yet
+   * - 23
+     - With fixed bulks the tt steady current and the swing collide.
+     - high
+     - Reproduced: with fixed levels the core draws 22.4 nA at tt and VCORE 0.15 V. With BN at VSS
+       and the servo it draws 5.75 nA at the critical Gm.
+     - ``python -m study.tables``, tables Fixed bulk levels and Balance servo
+   * - 24
+     - With fixed bulks the throttled core has no gain at ff_hot.
+     - high
+     - Reproduced: XOUT within 28 mV of VCORE at 0.15 V, gm/gds 1.49, rneg_ratio 0.61. With the
+       servo rneg_ratio is 6.29 there.
+     - ``python -m study.tables``, tables Fixed bulk levels and Balance servo
+   * - 25
+     - Gate-drain overlap bridges XIN and XOUT like C0, so counting it to ground overstated
+       ss_cold.
+     - high
+     - The sizing code takes the cell's full admittance matrix. The bridging capacitance is 0.88 to
+       1.28 pF at the start-up points.
+     - ``tests/test_sizing.py`` (an .ac stand-in with and without the bridging capacitor); ``python
+       -m study.tables``
+   * - 26
+     - The beta-multiplier cannot run from 0.3 V.
+     - high
+     - The bias runs from VDD18.
+     - not built yet
+   * - 27
+     - VDD18 noise reaches the bias through the resistor's gate.
+     - medium
+     - The gate is fed through a pseudo-resistor.
+     - not built yet
+   * - 28
+     - ngspice's default gmin sets the slow levels.
+     - high
+     - Every study deck and bench runs at gmin 1e-18 S. At ss_cold BN moves by 0.3 uV and Rf by 0.6
+       % between 1e-20 and 1e-18, while the default 1e-12 moves BN by 8.7 mV and reads Rf at 1.5e12
+       instead of 5.5e12 ohm.
+     - ``tests/test_gmin.py``
+   * - 29
+     - A servo that senses XIN's DC has Rf's lag in its loop.
+     - high
+     - The servo is to sense XOUT's mean. The study's lags leave a window for its crossover at tt
+       (2.5 to 13 ms) and ss_cold (7 ms to 2.2 s) but none at ff_hot (case 35).
+     - ``python -m study.tables``, table Slow loops; the servo is not built yet
+   * - 30
+     - Without VDD18 the core has no safe state.
+     - high
+     - Confirmed on our sizes: 359 nA at tt and 13.5 uA at ff_hot with BP at VDD, so the header must
+       be held off until VDD18 is good.
+     - ``python -m study.tables``, table Without VDD18; the power-up bench is not built yet
+   * - 31
+     - The servo's own offset lands on the trip point.
+     - medium
+     - The servo's pair is sized for 5 mV at 3 sigma.
+     - not built yet
+   * - 32
+     - Found in the sizing tests. On the schematic at the tt start-up point equation (1) gives 51
+       uS where the .ac gives 19.8 uS, outside 0.7x to 1.4x.
+     - low
+     - None. The admittance form is the one the gm bench measures, and equation (1) stays in as a
+       check that fails while L is large.
+     - ``tests/test_sizing.py`` (``miss:xo_core_equation_1``)
+   * - 33
+     - Found in the sizing tests. The magnitude bound of the bulk loop is 1.38 near 940 Hz at the
+       tt start-up point with 100 Mohm pulls, while the kick settles.
+     - medium
+     - None yet. The bound ignores phase and is cautious. Pulls of about 40 Mohm or a weaker
+       feedback inverter would meet it, and both cost start-up margin at ff_hot.
+     - ``tests/test_sizing.py`` (``miss:bulk_loop_bound``); ``tests/test_settle.py``
+   * - 34
+     - Found in the device tables. pfet_01v8_lvt at L 0.35 um carries 15 times its current at L 0.5
+       um, and the pfet to nfet ratio over the corners is smallest there.
+     - low
+     - MP is drawn at L 0.35 um and the servo absorbs the spread.
+     - ``doc/devices.md``; ``python -m study.tables``
+   * - 35
+     - Found in the study. A minimum lvt pseudo-resistor falls to 7.3e7 ohm at ff_hot, so Rf's lag
+       is 0.9 ms and a 4 pF filter built from it 0.3 ms, faster than the bulk pulls. The slow loops
+       cannot stay a factor of 10 apart at ff_hot.
+     - high
+     - None yet. The regulator's filter needs a resistor that stays above about 1e11 ohm at ff_hot.
+     - ``python -m study.tables``, table Slow loops; the regulator is not built yet
+   * - 36
+     - Found in the study. At ss_cold with BN at full forward bias the servo reaches VSS below
+       VCORE 0.25 V, and XOUT sits up to 17 mV under VCORE/2 at 0.12 V.
+     - medium
+     - None yet. The amplitude loop lowers BN before VCORE falls that far, which the steady search
+       must show.
+     - ``python -m study.tables``, table Balance servo

@@ -35,8 +35,9 @@ is listed in `signoff/pending`, which is not a sign-off.
 
 | Folder | Contents |
 |---|---|
-| `dromo/` | `tech` (layers and rules), `geometry`, `primitives`, `tiles` (transistors in their wells and rings), `mim`, `blocks` (layouts), `schematics` and `netlist` (the SPICE writer), `design` (sizes), `build` |
+| `dromo/` | `tech` (layers and rules), `geometry`, `primitives`, `tiles` (transistors in their wells and rings), `mim`, `blocks` (layouts), `schematics` and `netlist` (the SPICE writer), `design` (sizes), `sizing` (negative resistance, loads, Gm,eq), `corners` and `spice` (model headers and ngspice runs), `build` |
+| `study/` | the sizing study's scripts: `python -m study.devices` and `python -m study.tables` write `doc/data/` and `doc/study_tables.md` |
 | `benches/` | ngspice decks run by `signoff` |
 | `signoff/` | `xo32k.toml`, the locked limits and the open items in `pending` |
-| `tests/` | pytest; `cases/` holds inputs that we wrote |
-| `doc/` | design notes and the design review table |
+| `tests/` | pytest; `cases/` holds inputs that we wrote, `faults/` the planted patches |
+| `doc/` | design notes (`study.md` for the sizes), the design review table and `attempts/` for rows not yet met |
