@@ -43,6 +43,17 @@ def run(deck_text, folder, name="deck.sp", timeout=None):
     return result.stdout
 
 
+def finite(text, where):
+    """The number in text; a garbled or non-finite one fails, naming where it was read."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{where} has no number: {text!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{where} is not finite: {text!r}")
+    return value
+
+
 def figures(output, names):
     """Read "name = number" lines for the given names; a missing, repeated or garbled one fails."""
     found = {}
@@ -53,13 +64,7 @@ def figures(output, names):
         name, text = match.groups()
         if name in found:
             raise ValueError(f"{name} is printed more than once")
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"{name} has no number: {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is not finite: {line.strip()!r}")
-        found[name] = value
+        found[name] = finite(text, name)
     missing = [name for name in names if name not in found]
     if missing:
         raise ValueError(f"figures not printed: {', '.join(missing)}")

@@ -210,13 +210,7 @@ def read_table(path):
                     raise ValueError(f"{path}:{number}: empty {column}")
                 row[column] = text
                 continue
-            try:
-                value = float(text)
-            except ValueError:
-                raise ValueError(f"{path}:{number}: {column} is {text!r}") from None
-            if not math.isfinite(value):
-                raise ValueError(f"{path}:{number}: {column} is {text!r}")
-            row[column] = value
+            row[column] = spice.finite(text, f"{path}:{number}: {column}")
         rows.append(row)
     return rows
 
