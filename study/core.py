@@ -1,9 +1,7 @@
 """Operating points and small-signal figures of xo_core for the sizing study."""
 
-import cmath
 import math
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from dromo import corners, schematics, spice
 from dromo.netlist import write
@@ -86,13 +84,6 @@ class Point:
     def gm_over_gds(self):
         mos = self.devices
         return (mos["MN"]["gm"] + mos["MP"]["gm"]) / (mos["MN"]["gds"] + mos["MP"]["gds"])
-
-    @property
-    def loop_gain(self):
-        """L = (|Afp| gmbp + |Afn| gmbn) / gds at 32.768 kHz, with the in-phase part of each Af."""
-        mos = self.devices
-        gds = mos["MN"]["gds"] + mos["MP"]["gds"]
-        return (self.af_p.real * mos["MP"]["gmbs"] + self.af_n.real * mos["MN"]["gmbs"]) / gds
 
 
 class CoreBench:
@@ -177,25 +168,6 @@ class CoreBench:
         return Point(self.corner.name, vcore, values["bp"], values["bn"], values["icore"], values["xout"],
                      values["xin"], values["source_bp"], values["source_bn"], y, y_plain, af_p, af_n, devices)
 
-    def kick(self, vcore, source_bn, source_bp=None, pull=PULL, load=(12e-12, 12e-12), charge=20e-15,
-             steps=2000, span=40e-3):
-        """XOUT's excursion from its DC level after a small charge kick, as (rise, fall) in V.
-
-        The transient runs steps points over span with the pins loaded, from the operating
-        point; a bulk loop with a gain above 1 relaxes over tens of millivolts instead of settling.
-        """
-        values = self.operate(vcore, source_bn, source_bp, pull)
-        send = self.session.send
-        width = span / steps
-        send(f"alter cin = {load[0]}\nalter cout = {load[1]}\n"
-             f"alter @ikick[pulse] = [ 0 {charge / 20e-6} 1u 1u 1u 20u 1 ]")
-        try:
-            send(f"tran {width} {span} 0 {width}")
-            extremes = self.session.values({"highest": f"maximum(v(xout))", "lowest": f"minimum(v(xout))"})
-        finally:
-            send("alter cin = 1e-18\nalter cout = 1e-18\nalter @ikick[pulse] = [ 0 0 1u 1u 1u 20u 1 ]")
-        return extremes["highest"] - values["xout"], values["xout"] - extremes["lowest"]
-
     def _devices(self):
         """gm, gmbs, gds and gate capacitance of MN and MP, from one inner finger times the count."""
         found = {}
@@ -249,11 +221,6 @@ vbn bns 0 0
 * AC CURRENT INJECTION
 iin 0 xin dc 0 ac 1
 iout 0 xout dc 0 ac 0
-
-* KICK AND LOADS, OFF OUTSIDE kick()
-ikick 0 xout pulse(0 0 1u 1u 1u 20u 1)
-cin xin 0 1e-18
-cout xout 0 1e-18
 {plain}
 """
 

@@ -44,9 +44,9 @@ def mim_scale(corner):
     return spice.figures(spice.run(text, RUNS / f"mim_{corner}"), ["cap"])["cap"]
 
 
-def solve_loads(table):
+def solve_loads(table, folder):
     """MIM at XIN and XOUT, in LOAD_RATIO, that give the crystal 6 pF at the tt steady point."""
-    with core.CoreBench(table, "tt", RUNS / "loads", plain=False) as bench:
+    with core.CoreBench(table, "tt", folder, plain=False) as bench:
         point = bench.point(STEADY_VCORE, 0.0, pull=PULL)
 
     def seen(mim_in):
@@ -94,7 +94,7 @@ def pseudo_resistance(corner, level):
 def candidate_rows(candidate, scales):
     wn, wp, length = candidate
     table = core.sizes(wn, wp, length, length_p=design.MP["length"])
-    loads = solve_loads_for(table, candidate)
+    loads = solve_loads(table, RUNS / f"candidate_{wn}_{wp}_{length}_tt")
     with core.CoreBench(table, "ss_cold", RUNS / f"candidate_{wn}_{wp}_{length}_ss", plain=False) as bench:
         cold = ratio(bench.point(0.3 - HEADER_DROP, 0.3, pull=PULL), *pins(loads, scales["ss_cold"]))
     hot = []
@@ -105,15 +105,6 @@ def candidate_rows(candidate, scales):
     best = max(hot)
     return {"wn": wn, "wp": wp, "length": length, "mim": loads, "cold": cold, "hot": best,
             "gate_um2": wn * length + wp * design.MP["length"]}
-
-
-def solve_loads_for(table, candidate):
-    with core.CoreBench(table, "tt", RUNS / f"candidate_{'_'.join(map(str, candidate))}_tt", plain=False) as bench:
-        point = bench.point(STEADY_VCORE, 0.0, pull=PULL)
-    mim_in = sizing.bisect(lambda value: sizing.load_seen(point.y, CRYSTAL.cpin + value,
-                                                          CRYSTAL.cpin + LOAD_RATIO * value, CRYSTAL.c0) - CRYSTAL.cl,
-                           0.0, 40e-12)
-    return mim_in, LOAD_RATIO * mim_in
 
 
 # FIXED LEVELS
@@ -199,7 +190,7 @@ def provenance():
 def main():
     table = chosen()
     scales = {corner: mim_scale(corner) / mim_scale("tt") for corner in corners.CORNERS}
-    loads = solve_loads(table)
+    loads = solve_loads(table, RUNS / "loads")
     fixed = fixed_levels(table)
     jobs = [(corner, table, loads, scales[corner], fixed) for corner in corners.CORNERS]
     with ProcessPoolExecutor(max_workers=3) as pool:
