@@ -16,7 +16,7 @@ ss_cold, and ss_cold start-up is bounded by the capacitance that the core puts o
 | CIN, COUT | cap_mim_m3_1, in xo_top | 3.62 and 10.87 pF at tt | not drawn yet |
 | Bulk pulls | in the regulator and servo | 100 Mohm | not drawn yet |
 
-Every figure here comes from `python -m study.tables` on commit 60c7c36 unless it says otherwise. The
+Every figure here comes from `python -m study.tables` on commit 63ce8b5 unless it says otherwise. The
 script writes all of its tables to `doc/study_tables.md`, and the table names below are its
 headings. The device data behind the choices is in `doc/devices.md`.
 
