@@ -18,7 +18,7 @@ COMMAND = "python -m study.devices"
 
 # SWEEP
 DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
-LENGTHS = (0.35, 0.5, 1.0, 2.0)
+LENGTHS = (0.35, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0)
 FINGER = 10.0
 VCORES = (0.12, 0.15, 0.2, 0.25, 0.3, 0.5)
 BN_LEVELS = (0.0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3)
