@@ -8,7 +8,7 @@ table's first line names the command and the commit that made it.
 - `doc/data/devices.csv` holds the small-signal figures at the trip point.
 - `doc/data/junctions.csv` holds the current of a forward-biased bulk with diffusion drawn.
 
-Every figure below is from `.venv/bin/python -m study.devices` on commit 8efc6f7 unless it
+Every figure below is from `.venv/bin/python -m study.devices` on commit 135ffa5 unless it
 says otherwise.
 
 ## Bias point
@@ -18,7 +18,7 @@ rail (VSS for the nfet, VCORE for the pfet), and gate and drain both sit at VCOR
 |Vgs| = |Vds| = VCORE/2. The script fails if the model sees a Vgs or Vds more than 1 mV from
 that value.
 
-- One finger of 10 um, at L = 0.35, 0.5, 1.0 and 2.0 um.
+- One finger of 10 um, at L = 0.35, 0.5, 0.75, 1.0, 1.25, 1.5 and 2.0 um.
 - VCORE = 0.12, 0.15, 0.2, 0.25, 0.3 and 0.5 V.
 - nfet: BN from 0 to 0.3 V in steps of 0.05 V.
 - pfet: BP at 0, 0.1, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.2, 1.4 V and the corner's VDD18, plus
@@ -130,9 +130,9 @@ We draw these conclusions for the study.
 
 ## What was run
 
-- `.venv/bin/python -m study.devices` on 8efc6f7: six ngspice processes, one per corner and
-  device, each with one op per bias point (42 for the nfet and 68 for the pfet) and seven
-  for the junction. It wrote 1320 rows and 42 rows in 3.4 s on one core.
+- `.venv/bin/python -m study.devices` on 135ffa5: six ngspice processes, one per corner and
+  device, each with one op per bias point (42 for the nfet and 68 for the pfet at each length)
+  and seven for the junction. It wrote 2310 rows and 42 rows in 6 s on one core.
 - `.venv/bin/python -m pytest tests/test_devices.py`: one ngspice process at tt for the
   junction units, the plan's two 1 um points, the table point and the capacitance sums, and
   the table reader's failures.
