@@ -80,7 +80,7 @@ up to 17 mV under VCORE/2 (at 0.12 V). Note that at ff_hot a BN pulled from VDD 
 The pfet_01v8_lvt at L = 0.35 um is far the stronger device per micrometre (14 times the nfet
 of the same length at ss_cold, 185 times at tt and 419 times at ff_hot, at |Vgs| = |Vds| =
 0.15 V and zero bias, from `doc/data/devices.csv` on 135ffa5), and its spread of 30 over the
-corners is the smallest of any length tabulated there (94 to 150 at the others). MP is
+corners is the smallest of any length tabulated there (94 to 155 at the others). MP is
 therefore short and narrow, and the servo absorbs the spread, which is 12, 216 and 619 against
 MN at 1.25 um. MN sets the current and nearly all the
 capacitance at XIN. Its length trades gm/Id against gate capacitance, and the table
