@@ -197,8 +197,8 @@ today, and the matching row stands in ``signoff/pending``.
    * - 28
      - ngspice's default gmin sets the slow levels.
      - high
-     - Every study deck and bench runs at gmin 1e-18 S. At ss_cold BN moves by 0.3 uV and Rf by 0.6
-       % between 1e-20 and 1e-18, while the default 1e-12 moves BN by 8.7 mV and reads Rf at 1.5e12
+     - Every study deck and bench runs at gmin 1e-18 S. At ss_cold BN moves by 1.4 uV and Rf by 1.0
+       % between 1e-20 and 1e-18 (the levels of ``tests/test_gmin.py``), while the default 1e-12 moves BN by 8.6 mV and reads Rf at 1.5e12
        instead of 5.5e12 ohm.
      - ``tests/test_gmin.py``
    * - 29

@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass, field
 
-from dromo import corners, schematics, spice
+from dromo import corners, design, schematics, spice
 from dromo.netlist import write
 
 OMEGA = 2 * math.pi * 32768
@@ -84,6 +84,18 @@ class Point:
     def gm_over_gds(self):
         mos = self.devices
         return (mos["MN"]["gm"] + mos["MP"]["gm"]) / (mos["MN"]["gds"] + mos["MP"]["gds"])
+
+
+def pseudo_resistance(corner, level, folder, gmin=corners.GMIN):
+    """Small-signal resistance of Rf's two series pfets, 1 mV across them at the pins' DC level."""
+    rf = design.RF
+    text = "\n".join([
+        f"* rf at {corner}", corners.header(corner, gmin=gmin),
+        f"xa a mid mid mid sky130_fd_pr__pfet_01v8_lvt w={rf['width']} l={rf['length']}",
+        f"xb mid mid b mid sky130_fd_pr__pfet_01v8_lvt w={rf['width']} l={rf['length']}",
+        f"va a 0 {level + 0.5e-3}", f"vb b 0 {level - 0.5e-3}",
+        ".control", "op", "let rf = 1e-3 / (-i(va))", "print rf", ".endc", ".end"])
+    return spice.figures(spice.run(text, folder), ["rf"])["rf"]
 
 
 class CoreBench:

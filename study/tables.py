@@ -75,20 +75,8 @@ def corner_rows(corner, table, loads, scale, fixed):
         rows["startup"] = bench.point(vdd - HEADER_DROP, vdd, pull=PULL)
         rows["no_vdd18"] = bench.point(vdd, 0.0, vdd, pull=PULL)
     rows["load"] = load
-    rows["rf"] = pseudo_resistance(corner, rows["startup"].xin)
+    rows["rf"] = core.pseudo_resistance(corner, rows["startup"].xin, RUNS / f"rf_{corner}")
     return rows
-
-
-def pseudo_resistance(corner, level):
-    """Small-signal resistance of Rf's two series pfets, 1 mV across them at the pins' DC level."""
-    rf = design.RF
-    text = "\n".join([
-        f"* rf at {corner}", corners.header(corner),
-        f"xa a mid mid mid sky130_fd_pr__pfet_01v8_lvt w={rf['width']} l={rf['length']}",
-        f"xb mid mid b mid sky130_fd_pr__pfet_01v8_lvt w={rf['width']} l={rf['length']}",
-        f"va a 0 {level + 0.5e-3}", f"vb b 0 {level - 0.5e-3}",
-        ".control", "op", "let rf = 1e-3 / (-i(va))", "print rf", ".endc", ".end"])
-    return spice.figures(spice.run(text, RUNS / f"rf_{corner}"), ["rf"])["rf"]
 
 
 def candidate_rows(candidate, scales):

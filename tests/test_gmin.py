@@ -1,12 +1,13 @@
 import pytest
 
-from dromo import corners, design, schematics
+from dromo import corners, schematics
 from dromo.netlist import write
 from dromo.spice import figures, run
+from study import core
 
 BULK_MOVE = 2e-3     # V
 RF_MOVE = 0.10       # relative
-FIGURES = ("bp", "bn", "rf")
+FIGURES = ("bp", "bn", "xin")
 
 # ss_cold start-up point: the bulks pulled through 100 Mohm, BP's source at the servo's level there
 BENCH = """
@@ -16,27 +17,25 @@ vbp bp_source 0 0
 vbn bn_source 0 {vdd}
 rbp bp bp_source 100meg
 rbn bn bn_source 100meg
-xra ra rmid rmid rmid sky130_fd_pr__pfet_01v8_lvt w={rf_w} l={rf_l}
-xrb rmid rmid rb rmid sky130_fd_pr__pfet_01v8_lvt w={rf_w} l={rf_l}
-vra ra 0 0.1505
-vrb rb 0 0.1495
 .control
 optran 1 1 1 0 10u 0
 op
 let bp = v(bp)
 let bn = v(bn)
-let rf = 1e-3 / (-i(vra))
-print bp bn rf
+let xin = v(xin)
+print bp bn xin
 .endc
 .end
 """
 
 
 def levels(gmin, workdir):
-    bench = BENCH.replace("{rf_w}", str(design.RF["width"])).replace("{rf_l}", str(design.RF["length"]))
+    """BP, BN and Rf at the ss_cold start-up point; Rf is measured at XIN's level."""
     deck = "\n".join([f"* xo_core at ss_cold, gmin {gmin:g}", corners.header("ss_cold", gmin=gmin),
-                      write(schematics.xo_core()), bench])
-    return figures(run(deck, workdir), FIGURES)
+                      write(schematics.xo_core()), BENCH])
+    found = figures(run(deck, workdir), FIGURES)
+    found["rf"] = core.pseudo_resistance("ss_cold", found["xin"], workdir / "rf", gmin)
+    return found
 
 
 def moves(low, high, tmp_path):
@@ -59,5 +58,5 @@ def test_default_gmin_is_seen(tmp_path):
 
 
 def test_missing_level_fails():
-    with pytest.raises(ValueError, match="rf"):
+    with pytest.raises(ValueError, match="xin"):
         figures("bp = 0.01\nbn = 0.29\n", FIGURES)

@@ -5,6 +5,7 @@ import pytest
 from dromo import corners, schematics
 from dromo.netlist import write
 from dromo.spice import figures, run
+from ngspice_run import balance_servo
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "settle_kick.sp"
@@ -15,6 +16,7 @@ DRIFT_MV = 10.0  # a 1.5 mV kick that leaves XOUT more than this far from its DC
 def drift_mv(cell, corner, workdir, pull="100meg"):
     netlist = write(schematics.xo_core(plain=cell.endswith("_plain")))
     body = DECK.read_text().replace("{CELL}", cell).replace("_source 100meg", f"_source {pull}")
+    body = body.replace("{SERVO}", balance_servo("xout"))
     deck = "\n".join([f"* {cell} kicked at {corner}", corners.header(corner), netlist, body])
     found = figures(run(deck, workdir), FIGURES)
     return 1000 * max(found["xout_max"] - found["xout_op"], found["xout_op"] - found["xout_min"])

@@ -7,6 +7,7 @@ from dromo import corners, design, schematics, sizing, spice
 from dromo.mim import unit_capacitance
 from dromo.netlist import write
 from dromo.tech import DEVICES
+from ngspice_run import balance_servo
 
 CASES = Path(__file__).resolve().parent / "cases"
 CRYSTAL = sizing.Crystal.from_case(CASES / "crystal_ecs2x6x.toml")
@@ -280,7 +281,9 @@ def schematic(tmp_path_factory):
     netlist = workdir / "xo_core.spice"
     netlist.write_text(write(schematics.xo_core()))
     deck = (CASES / "xo_core_sizing_check.sp").read_text()
-    for key, value in {"MODELS": corners.header("tt"), "NETLIST": netlist, "DEVICE_FIGURES": finger_sums()}.items():
+    fills = {"MODELS": corners.header("tt"), "NETLIST": netlist, "SERVO": balance_servo("xout"),
+             "DEVICE_FIGURES": finger_sums()}
+    for key, value in fills.items():
         deck = deck.replace("{" + key + "}", str(value))
     names = tuple(f"{figure}_{label}" for label in DEVICES_READ for figure in OPERATING) + ADMITTANCES + BULK_GAINS
     found = spice.figures(spice.run(deck, workdir), names)

@@ -1,4 +1,4 @@
-* xo_core settling after a small kick at the start-up point, a deck body for tests/test_settle.py, which puts the corner's models and the cell before it
+* xo_core settling after a small kick at the start-up point, a deck body for tests/test_settle.py, which puts the corner's models and the cell before it and fills in the gm bench's servo
 .csparam vhalf={vdd/2}
 .csparam vbp_top={vdd18}
 
@@ -17,18 +17,7 @@ ikick 0 xout pulse(0 1n 1u 1u 1u 20u 1)
 
 .control
 optran 1 1 1 0 10u 0
-let low = 0
-let high = vbp_top
-repeat 24
-  let middle = (low + high) / 2
-  alter vbp dc = $&middle
-  op
-  if v(xout) > vhalf
-    let low = middle
-  else
-    let high = middle
-  end
-end
+{SERVO}
 let xout_op = v(xout)
 print xout_op
 tran 20u 40m 0 20u

@@ -1,7 +1,7 @@
 xo_core schematic at the start-up point, operating point and admittances at 32.768 kHz for the sizing check
 
-* The test fills in the model header, the netlist path and the device figures, each of them a
-* sum over the fingers of one device.
+* The test fills in the model header, the netlist path, the gm bench's servo and the device
+* figures, each of them a sum over the fingers of one device.
 {MODELS}
 .include {NETLIST}
 .csparam vhalf={vdd/2}
@@ -27,19 +27,7 @@ iout 0 xout dc 0 ac 0
 * A failed operating point must stop the run rather than fall back to a short transient.
 optran 1 1 1 0 10u 0
 
-* BALANCE SERVO, AS IN THE GM BENCH
-let low = 0
-let high = vbp_top
-repeat 24
-  let middle = (low + high) / 2
-  alter vbp dc = $&middle
-  op
-  if v(xout) > vhalf
-    let low = middle
-  else
-    let high = middle
-  end
-end
+{SERVO}
 {DEVICE_FIGURES}
 
 * Z MATRIX COLUMNS
