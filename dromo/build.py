@@ -3,29 +3,53 @@
 import argparse
 from pathlib import Path
 
-from . import schematics
+import gdstk
+
+from . import cells, schematics
 from .netlist import write
 
 SCHEMATICS = {
     "xo_core": lambda: schematics.xo_core(plain=False),
     "xo_core_plain": lambda: schematics.xo_core(plain=True),
 }
+SCHEMATICS.update({name: schematic for name, (_, schematic) in cells.CELLS.items()})
 
 
-def write_schematics(folder):
+def layouts():
+    from . import blocks
+    drawn = {name: (lambda name=name: blocks.xo_core(plain=name.endswith("_plain"))) for name in blocks.CELLS}
+    drawn.update({name: (lambda layout=layout: layout().cell) for name, (layout, _) in cells.CELLS.items()})
+    return drawn
+
+
+def write_schematics(folder, names=None):
     folder.mkdir(parents=True, exist_ok=True)
     paths = []
-    for name, describe in SCHEMATICS.items():
+    for name in names or SCHEMATICS:
+        # The text is made whole before the file is opened, so a refused size leaves no file.
+        text = f"* {name}, written by dromo.build\n" + write(SCHEMATICS[name]())
         path = folder / f"{name}.spice"
-        path.write_text(f"* {name}, written by dromo.build from dromo/schematics.py\n" + write(describe()))
+        path.write_text(text)
         paths.append(path)
     return paths
 
 
-def write_layouts(folder):
-    from . import blocks
+def write_layouts(folder, names=None):
+    drawn = layouts()
     folder.mkdir(parents=True, exist_ok=True)
-    return [blocks.write_gds(name, folder) for name in blocks.CELLS]
+    paths = []
+    for name in names or drawn:
+        if name not in drawn:
+            raise ValueError(f"no layout generator for {name!r}")
+        cell = drawn[name]()
+        if cell.name != name:
+            raise ValueError(f"the generator for {name} drew a cell named {cell.name}")
+        library = gdstk.Library(unit=1e-6, precision=5e-9)
+        library.add(cell, *cell.dependencies(True))
+        path = folder / f"{name}.gds"
+        library.write_gds(path)
+        paths.append(path)
+    return paths
 
 
 def main(argv=None):
