@@ -69,3 +69,29 @@ def xo_core(plain=False, sizes=None):
     subckt.add("RF_1", rf["device"], ("XOUT", "RFMID", "RFMID", "RFMID"), w=rf["width"], l=rf["length"],
                **diffusion(rf["width"], 2, 1))
     return subckt
+
+
+# PRIMITIVE CELLS
+def dnw_nmos(name, size):
+    """MN's deep n-well tile alone: the transistor, and the well ring and guard ring as well-only ports."""
+    subckt = Subckt(name, ("D", "G", "S", "B", "NW", "SUB"), wells=("NW", "SUB"))
+    add_mos(subckt, "MN", size, "D", "G", "S", "B")
+    return subckt
+
+
+def mim_pair(name, first, second, nets, bottom):
+    """Two capacitors of equal units on one bottom plate, nets naming the first's and second's top plates."""
+    subckt = Subckt(name, tuple(nets) + (bottom,))
+    add_mim(subckt, "C1", first, nets[0], bottom)
+    add_mim(subckt, "C2", second, nets[1], bottom)
+    return subckt
+
+
+def pseudo_resistor(name, size):
+    """Two pFETs in series from A to B, gates and well on MID."""
+    subckt = Subckt(name, ("A", "B", "MID"))
+    subckt.add("R_0", size["device"], ("MID", "MID", "A", "MID"), w=size["width"], l=size["length"],
+               **diffusion(size["width"], 2, 0))
+    subckt.add("R_1", size["device"], ("B", "MID", "MID", "MID"), w=size["width"], l=size["length"],
+               **diffusion(size["width"], 2, 1))
+    return subckt
