@@ -7,6 +7,7 @@ import gdstk
 
 from . import cells, schematics
 from .netlist import write
+from .tech import GRID
 
 SCHEMATICS = {
     "xo_core": lambda: schematics.xo_core(plain=False),
@@ -27,7 +28,7 @@ def write_schematics(folder, names=None):
     paths = []
     for name in names or SCHEMATICS:
         # The text is made whole before the file is opened, so a refused size leaves no file.
-        text = f"* {name}, written by dromo.build\n" + write(SCHEMATICS[name]())
+        text = f"* {name}, written by dromo.build\n" + write(SCHEMATICS[name](), grid=GRID)
         path = folder / f"{name}.spice"
         path.write_text(text)
         paths.append(path)

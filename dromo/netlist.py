@@ -4,7 +4,7 @@ import math
 import re
 from dataclasses import dataclass, field
 
-from .tech import DEVICES, KIT, LENGTH_MIN, WIDTH_MIN
+from .tech import DEVICES, GRID, KIT, LENGTH_MIN, WIDTH_MIN
 
 NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 MOS = {"nfet_01v8_lvt", "pfet_01v8_lvt"}
@@ -40,8 +40,11 @@ def number(value, what):
     return float(value)
 
 
-def check_instance(instance):
-    """Refuse a device outside the kit's list, a malformed pin list or a size out of range."""
+def check_instance(instance, grid=None):
+    """Refuse a device outside the kit's list, a malformed pin list or a size out of range.
+
+    With a grid, w and l must also lie on it, as every drawn device's do.
+    """
     where = f"instance {instance.name!r}"
     if not isinstance(instance.name, str) or not NAME.match(instance.name):
         raise ValueError(f"{where}: not a SPICE instance name")
@@ -59,6 +62,10 @@ def check_instance(instance):
         raise ValueError(f"{where}: give w and l{extra}, got {sorted(instance.params)}")
     width = number(instance.params["w"], f"{where} w")
     length = number(instance.params["l"], f"{where} l")
+    if grid:
+        for key, value in (("w", width), ("l", length)):
+            if abs(round(value / grid) * grid - value) > 1e-9:
+                raise ValueError(f"{where}: {key} = {value} um is off the {grid} um grid")
     for key in sorted(keys & DIFFUSION):
         if number(instance.params[key], f"{where} {key}") < 0:
             raise ValueError(f"{where}: {key} must not be negative")
@@ -75,8 +82,8 @@ def format_value(value):
     return f"{value:.6g}"
 
 
-def write(subckt, kit=KIT):
-    """Return the SPICE text of one subcircuit, with kit device names."""
+def write(subckt, kit=KIT, grid=None):
+    """Return the SPICE text of one subcircuit, with kit device names; grid as in check_instance."""
     if kit != KIT:
         raise ValueError(f"unknown kit {kit!r}: Dromo draws for {KIT} only")
     if not NAME.match(subckt.name):
@@ -93,7 +100,7 @@ def write(subckt, kit=KIT):
     lines = [f".subckt {subckt.name} {' '.join(subckt.ports)}"]
     used = set()
     for instance in subckt.instances:
-        check_instance(instance)
+        check_instance(instance, grid)
         used.update(instance.pins)
         sizes = " ".join(f"{key}={format_value(instance.params[key])}" for key in ORDER if key in instance.params)
         lines.append(f"X{instance.name} {' '.join(instance.pins)} {DEVICES[instance.device]} {sizes}")

@@ -79,11 +79,18 @@ def dnw_nmos(name, size):
     return subckt
 
 
-def mim_pair(name, first, second, nets, bottom):
-    """Two capacitors of equal units on one bottom plate, nets naming the first's and second's top plates."""
-    subckt = Subckt(name, tuple(nets) + (bottom,))
-    add_mim(subckt, "C1", first, nets[0], bottom)
-    add_mim(subckt, "C2", second, nets[1], bottom)
+def mim(name, plates, bottom):
+    """Capacitors of equal units on one bottom plate, plates mapping each top-plate net to its size."""
+    subckt = Subckt(name, tuple(plates) + (bottom,))
+    for index, (net, size) in enumerate(plates.items()):
+        add_mim(subckt, f"C{index + 1}", size, net, bottom)
+    return subckt
+
+
+def guard_nmos(name, size):
+    """An nFET whose bulk ring and outer p-tap ring are SUB, with the nwell guard ring as a well-only port."""
+    subckt = Subckt(name, ("D", "G", "S", "SUB", "NWG"), wells=("NWG",))
+    add_mos(subckt, "M", size, "D", "G", "S", "SUB")
     return subckt
 
 

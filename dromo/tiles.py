@@ -153,3 +153,13 @@ def pmos_tile(name, width, length, fingers, guard=True, rows=1):
         _, guard_sides = _ring(cell, "p", *_grow(well, RULES["difftap.11"]))
         pins["SUB"] = ("met1",) + guard_sides[0]
     return _to_origin(Device(cell, pins))
+
+
+def nmos_tile(name, width, length, fingers, rows=1):
+    """Draw an lvt nFET in rows (mos_rows) on the substrate, inside a p-tap ring as its bulk (pin B)."""
+    cell, pins, gaps = mos_rows(name, "n", width, length, fingers, rows)
+    hole = _grow(_bbox(cell), RULES["difftap.3"])
+    _, sides = _ring(cell, "p", *hole)
+    _tap_strips(cell, "p", gaps, hole)
+    pins["B"] = ("met1",) + sides[0]
+    return _to_origin(Device(cell, pins))
