@@ -95,3 +95,43 @@ def pseudo_resistor(name, size):
     subckt.add("R_1", size["device"], ("B", "MID", "MID", "MID"), w=size["width"], l=size["length"],
                **diffusion(size["width"], 2, 1))
     return subckt
+
+
+# MATCHED ROWS
+def add_row(subckt, size, pattern, nets):
+    """Add a matched row finger by finger from the left, a dummy at each end with its gate on B.
+
+    nets maps each pattern symbol to its unit's instance prefix, drain and gate. Each unit is
+    two fingers around its own drain, with sources on S.
+    """
+    fingers = [("DUMMY", "S", "B", "S")]
+    for symbol in pattern:
+        prefix, drain, gate = nets[symbol]
+        fingers += [(prefix, "S", gate, drain), (prefix, drain, gate, "S")]
+    fingers.append(("DUMMY", "S", "B", "S"))
+    counts = {}
+    for index, (prefix, left, gate, right) in enumerate(fingers):
+        number = counts.get(prefix, 0)
+        counts[prefix] = number + 1
+        subckt.add(f"{prefix}_{number}", size["device"], (right, gate, left, "B"), w=size["width"],
+                   l=size["length"], **diffusion(size["width"], len(fingers), index))
+
+
+def pair(name, size, units, pattern=None):
+    """Two matched devices A and B on one diffusion, sources on S and bulks on B."""
+    from .matched import pair_pattern
+
+    subckt = Subckt(name, ("DA", "DB", "GA", "GB", "S", "B"))
+    nets = {"A": ("MA", "DA", "GA"), "B": ("MB", "DB", "GB")}
+    add_row(subckt, size, pair_pattern(units, pattern), nets)
+    return subckt
+
+
+def mirror(name, size, units, ratio, pattern=None):
+    """A diode-connected reference from IN to S and an output of ratio times its units from OUT to S."""
+    from .matched import mirror_pattern
+
+    subckt = Subckt(name, ("IN", "OUT", "S", "B"))
+    nets = {"R": ("MREF", "IN", "IN"), "O": ("MOUT", "OUT", "IN")}
+    add_row(subckt, size, mirror_pattern(units, ratio, pattern), nets)
+    return subckt
