@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all build spice gds test signoff clean
+.PHONY: all build spice gds test rules signoff clean
 
 all: build
 
@@ -23,6 +23,9 @@ gds: $(VENV)/installed
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q tests
+
+rules: $(VENV)/installed
+	$(PY) -m dromo.rules build/gds/*.gds
 
 signoff: build
 	$(SIGNOFF) run signoff/xo32k.toml
