@@ -9,7 +9,10 @@ import klayout.db as db
 
 from .tech import LAYERS
 
-USED = ("dnwell", "nwell", "diff", "tap", "poly", "nsdm", "psdm", "met3", "via3", "met4", "capm")
+USED = ("dnwell", "nwell", "diff", "tap", "poly", "nsdm", "psdm", "licon", "li", "mcon", "met1", "via1", "met2",
+        "via2", "met3", "via3", "met4", "capm")
+# conductors and cuts from a tap up to met4, each pair touching
+CHAIN = ("licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4")
 GDS_HEADER = b"\x00\x06\x00\x02"  # HEADER record, the first record of every GDS stream
 
 
@@ -74,10 +77,45 @@ def _ring_fault(ptap, well, dbu):
     return _centre(box, dbu), "no p-tap ring around it"
 
 
+def _tied(shapes, seed):
+    """The p-taps that metal joins to the seed taps, through the contact and via chain."""
+    pairs = list(zip(("ptap",) + CHAIN[:-1], CHAIN))
+    net = {"ptap": seed}
+    net.update({layer: db.Region() for layer in CHAIN})
+    while True:
+        before = sum(region.count() for region in net.values())
+        for lower, upper in pairs:
+            net[upper] = _merged(net[upper] + shapes[upper].interacting(net[lower]))
+        for lower, upper in reversed(pairs):
+            net[lower] = _merged(net[lower] + shapes[lower].interacting(net[upper]))
+        if sum(region.count() for region in net.values()) == before:
+            return net["ptap"]
+
+
+def _substrate_wells(shapes, pwells):
+    """p-wells ringed by nwell whose own p-taps metal joins to p-taps outside the ring.
+
+    Such a ring is a guard ring around a device on the substrate, and its p-well is the
+    substrate, so its nFETs are not bulk-driven.
+    """
+    ptap = shapes["ptap"]
+    tied = db.Region()
+    for well in pwells.each():
+        region = db.Region(well)
+        inside = ptap.inside(region)
+        if inside.is_empty():
+            continue
+        if not (_tied(shapes, inside) - region).is_empty():
+            tied.insert(well)
+    return tied
+
+
 def check_wells(name, shapes, dbu):
     nwell, dnwell = shapes["nwell"], shapes["dnwell"]
     gates = _merged((shapes["poly"] & shapes["diff"] & shapes["nsdm"]) - nwell)
-    pwells = nwell.holes()
+    shapes["ptap"] = _merged((shapes["tap"] & shapes["psdm"]) - nwell - dnwell)
+    pwells = nwell.holes() - dnwell
+    pwells = _merged(pwells - _substrate_wells(shapes, pwells))
     driven = gates.overlapping(dnwell + pwells)
     found = []
 
@@ -90,7 +128,7 @@ def check_wells(name, shapes, dbu):
                                    "not inside deep n-well", _centre(_lowest(here), dbu)))
 
     # GUARD RINGS
-    ptap = _merged((shapes["tap"] & shapes["psdm"]) - nwell - dnwell)
+    ptap = shapes["ptap"]
     holes = _holes(ptap)
     for deep in dnwell.each():
         deep_region = db.Region(deep)

@@ -146,7 +146,7 @@ def caps(caps_cell):
 
 
 # CLEAN CELLS
-@pytest.mark.parametrize("name", ["dnw_mn", "mim_c12", "xo_core", "xo_core_plain"])
+@pytest.mark.parametrize("name", sorted(set(cells.CELLS) | {"xo_core", "xo_core_plain"}))
 def test_built_cells_pass(tmp_path, name):
     (path,) = write_layouts(tmp_path, [name])
     assert rules.check(path) == []
@@ -174,6 +174,22 @@ def test_mim_arrays_of_any_size_pass(tmp_path, rows, columns, pattern, nets):
 
 
 # DEEP NWELL
+def test_nwell_guard_ring_around_a_substrate_nfet_passes(tmp_path):
+    # guard_nfet's bulk ring is joined in metal to the p-tap ring outside its nwell guard ring.
+    assert check(cells.guard_nfet().cell, tmp_path) == []
+
+
+def test_nwell_guard_ring_without_its_bridge_is_bulk_driven(tmp_path):
+    device = cells.guard_nfet()
+    cell = device.cell
+    _, x0, y0, x1, _ = device.pins["SUB"]
+    bridge = (x0, y0, x1, device.pins["B"][4])
+    assert delete(cell, ["met2", "via1"], grow(bridge, EPS)) > 1
+    found = check(cell, tmp_path)
+    assert [violation.rule for violation in found] == ["dnw"]
+    assert "2 bulk-driven NMOS gates" in str(found[0])
+
+
 def test_mn_without_deep_nwell_fails(tmp_path, mn):
     assert delete(mn, ["dnwell"], outermost(mn, "dnwell")) == 1
     found = check(mn, tmp_path)
