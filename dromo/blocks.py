@@ -1,15 +1,12 @@
 """Layouts of the Dromo blocks, placed from the primitives and wired over a routing channel."""
 
-from pathlib import Path
-
 import gdstk
 
-from . import design
+from . import cells, design
 from .geometry import label, rect, via_stack
-from .mim import mim_array
-from .primitives import inverter, place, pseudo_resistor
+from .primitives import inverter, place
 from .tech import LAYERS, RULES, snap
-from .tiles import nmos_dnw_tile, pmos_tile
+from .tiles import pmos_tile
 
 CELLS = ("xo_core", "xo_core_plain")
 
@@ -105,13 +102,12 @@ def xo_core(plain=False):
 
     # DEVICE ROW
     tiles = {
-        "MN": nmos_dnw_tile(f"{name}_mn", design.MN["width"], design.MN["length"], design.MN["fingers"],
-                            rows=design.MN["rows"]),
+        "MN": cells.dnw_mn(f"{name}_mn"),
         "MP": pmos_tile(f"{name}_mp", design.MP["width"], design.MP["length"], design.MP["fingers"],
                         rows=design.MP["rows"]),
         "MF": inverter(f"{name}_mf", n=(design.MFN["width"], design.MFN["length"], design.MFN["fingers"]),
                        p=(design.MFP["width"], design.MFP["length"], design.MFP["fingers"])),
-        "RF": pseudo_resistor(f"{name}_rf", design.RF["width"], design.RF["length"]),
+        "RF": cells.pseudo_rf(f"{name}_rf"),
     }
     # Tiles are aligned at their top edges to keep the risers of the short ones short.
     row_top = max(tile.bbox[3] - tile.bbox[1] for tile in tiles.values())
@@ -145,8 +141,7 @@ def xo_core(plain=False):
 
     # C1 AND C2
     if not plain:
-        caps = mim_array(f"{name}_caps", 4, 4, ["1221", "2112", "2112", "1221"],
-                         design.C1["width"], design.C1["length"], {"1": "BP", "2": "BN"}, "FB")
+        caps = cells.mim_c12(f"{name}_caps")
         cx0, cy0, cx1, cy1 = caps.bbox
         top_track = max(router.tracks.values())
         left = snap(row_right / 2 - (cx1 - cx0) / 2)
@@ -182,12 +177,3 @@ def xo_core(plain=False):
     router.draw_tracks()
     return cell
 
-
-def write_gds(name, folder):
-    if name not in CELLS:
-        raise ValueError(f"no layout generator for {name!r}")
-    library = gdstk.Library(unit=1e-6, precision=5e-9)
-    library.add(xo_core(plain=name.endswith("_plain")))
-    path = Path(folder) / f"{name}.gds"
-    library.write_gds(path)
-    return path

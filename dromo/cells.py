@@ -1,4 +1,4 @@
-"""The primitives as cells of their own, at the sizes that the blocks use."""
+"""The primitives as cells of their own, at the sizes that the blocks use; xo_core draws MN, Rf and C1, C2 from here."""
 
 from . import design, matched, schematics
 from .guard import guard_rings
@@ -18,14 +18,14 @@ def expect(size, device):
     return size
 
 
-def dnw_mn():
+def dnw_mn(name="dnw_mn"):
     size = expect(design.MN, "nfet_01v8_lvt")
-    return label_pins(nmos_dnw_tile("dnw_mn", size["width"], size["length"], size["fingers"], rows=size["rows"]))
+    return label_pins(nmos_dnw_tile(name, size["width"], size["length"], size["fingers"], rows=size["rows"]))
 
 
-def mim_c12():
+def mim_c12(name="mim_c12"):
     size = expect(design.C1, "cap_mim_m3_1")
-    return mim_array("mim_c12", 4, 4, ["1221", "2112", "2112", "1221"], size["width"], size["length"],
+    return mim_array(name, 4, 4, ["1221", "2112", "2112", "1221"], size["width"], size["length"],
                      {"1": "BP", "2": "BN"}, "FB")
 
 
@@ -37,9 +37,9 @@ def mim_load():
                      size["width"], size["length"], {"a": "XOUT"}, "VSS")
 
 
-def pseudo_rf():
+def pseudo_rf(name="pseudo_rf"):
     size = expect(design.RF, "pfet_01v8_lvt")
-    return label_pins(pseudo_resistor("pseudo_rf", size["width"], size["length"]))
+    return label_pins(pseudo_resistor(name, size["width"], size["length"]))
 
 
 def guard_nfet():

@@ -79,7 +79,3 @@ def test_lvt_gates_only(cells):
     assert gates
     assert not gdstk.boolean(gates, lvt, "not")
 
-
-def test_unknown_block_refused(tmp_path):
-    with pytest.raises(ValueError, match="no layout generator"):
-        blocks.write_gds("xo_top", tmp_path)
