@@ -252,3 +252,27 @@ today, and the matching row stands in ``signoff/pending``.
      - None yet. The amplitude loop lowers BN before VCORE falls that far, which the steady search
        must show.
      - ``python -m study.tables``, table Balance servo
+   * - 37
+     - Found while the rules check was brought up on the primitive cells. Its first form took every
+       nFET in a p-well ringed by nwell for a bulk-driven one, so guard_nfet, an nFET on the
+       substrate inside an nwell guard ring, failed for want of deep n-well.
+     - medium
+     - Fixed. A ringed p-well whose own p-taps are joined in metal to the p-taps outside the ring
+       is the substrate, and its nFETs are not bulk-driven. The same cell with its bridge removed
+       is still reported.
+     - ``tests/test_rules.py`` (guard ring around a substrate nFET, with and without its bridge);
+       ``make rules`` in ``.ci/run``
+   * - 38
+     - Found in the extraction of pair_servo. Magic gives the whole source area of the shorted end
+       dummies to one of them, where our schematic splits it by region.
+     - low
+     - None. Both dummies lie between S and B, so the junction on S is the same in total and LVS
+       matches. The extracted netlist is the one the benches simulate.
+     - ``signoff run`` lvs and pex on pair_servo and both mirrors
+   * - 39
+     - Found in the mirror generator. With an odd reference count and an odd output count no row
+       is symmetric, so the reference's centroid sits half a unit off the output's.
+     - low
+     - The extra output unit goes to the right, and mirror_bias_p is drawn with two reference
+       units. A block that needs a 1:1 mirror of one unit gets the offset.
+     - ``tests/test_matched.py`` (the default patterns)

@@ -13,9 +13,10 @@ On a fresh machine with the tools below, these two commands do all the set-up th
     make signoff    # build every layout and netlist, then signoff run signoff/xo32k.toml
     make test       # the unit tests
 
-`make build` writes the GDS files to `build/gds/` and the schematics to `build/spice/`.
-CI runs `.ci/run`, which calls `make test`, builds from source, runs the sign-off whole and
-prints `signoff/pending`.
+`make build` writes the GDS files to `build/gds/` and the schematics to `build/spice/`, and
+`make rules` runs our layout rules check (deep n-well and guard rings, MIM dummy rings) on the
+GDS files. CI runs `.ci/run`, which calls `make test`, builds from source, runs the rules check
+and the sign-off whole, and prints `signoff/pending`.
 
 ## Tools
 
@@ -24,7 +25,7 @@ prints `signoff/pending`.
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's benches |
 | ngspice 45 | benches and unit tests |
 | Magic, Netgen, KLayout | called by `signoff` |
-| Python 3.11 with venv | the generators and tests |
+| Python 3.11 with venv | the generators, the rules check (the `klayout` package) and tests |
 | the sky130A PDK under `$PDK_ROOT` | layer numbers, rules and models |
 
 `signoff` is a tool that the project needs and does not contain. Only a run whose last line
@@ -35,9 +36,9 @@ is listed in `signoff/pending`, which is not a sign-off.
 
 | Folder | Contents |
 |---|---|
-| `dromo/` | `tech` (layers and rules), `geometry`, `primitives`, `tiles` (transistors in their wells and rings), `mim`, `blocks` (layouts), `schematics` and `netlist` (the SPICE writer), `design` (sizes), `sizing` (negative resistance, loads, Gm,eq), `corners` and `spice` (model headers and ngspice runs), `build` |
+| `dromo/` | `tech` (layers and rules), `geometry`, `primitives` (transistor, tap ring, inverter, pseudo-resistor), `tiles` (transistors in their wells and rings), `matched` (pair and mirror), `guard` (guard rings), `mim`, `cells` (the primitives as cells), `blocks` (layouts), `schematics` and `netlist` (the SPICE writer), `rules` (the layout rules check), `design` (sizes), `sizing` (negative resistance, loads, Gm,eq), `corners` and `spice` (model headers and ngspice runs), `build` |
 | `study/` | the sizing study's scripts: `python -m study.devices` and `python -m study.tables` write `doc/data/` and `doc/study_tables.md` |
 | `benches/` | ngspice decks run by `signoff` |
 | `signoff/` | `xo32k.toml`, the locked limits and the open items in `pending` |
 | `tests/` | pytest; `cases/` holds inputs that we wrote, `faults/` the planted patches |
-| `doc/` | design notes (`study.md` for the sizes), the design review table and `attempts/` for rows not yet met |
+| `doc/` | design notes (`study.md` for the sizes, `primitives.md` for the cells and the rules check), the design review table and `attempts/` for rows not yet met |
