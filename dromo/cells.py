@@ -1,6 +1,6 @@
 """The primitives as cells of their own, at the sizes that the blocks use; xo_core draws MN, Rf and C1, C2 from here."""
 
-from . import design, matched, schematics
+from . import chain, design, matched, schematics
 from .guard import guard_rings
 from .mim import mim_array
 from .primitives import label_pins, pseudo_resistor
@@ -66,6 +66,17 @@ def mirror_bias(name, size):
                                      size["ratio"]))
 
 
+# BIAS RESISTOR
+# The beta-multiplier's resistor, about 50 Mohm with its gates at VDD18. Four devices a row keep the cell near square.
+CHAIN_BIAS = {"device": "nfet_01v8_lvt", "width": 0.42, "length": 20.0, "count": 300, "per_row": 4}
+
+
+def chain_bias():
+    size = CHAIN_BIAS
+    return label_pins(chain.triode_chain("chain_bias", size["device"], size["width"], size["length"],
+                                         size["count"], size["per_row"]))
+
+
 # name: (layout, schematic)
 CELLS = {
     "dnw_mn": (dnw_mn, lambda: schematics.dnw_nmos("dnw_mn", design.MN)),
@@ -78,4 +89,5 @@ CELLS = {
                       lambda: schematics.mirror("mirror_bias_n", BIAS_N, BIAS_N["units"], BIAS_N["ratio"])),
     "mirror_bias_p": (lambda: mirror_bias("mirror_bias_p", BIAS_P),
                       lambda: schematics.mirror("mirror_bias_p", BIAS_P, BIAS_P["units"], BIAS_P["ratio"])),
+    "chain_bias": (chain_bias, lambda: schematics.triode_chain("chain_bias", CHAIN_BIAS)),
 }

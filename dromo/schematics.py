@@ -142,3 +142,36 @@ def mirror(name, size, units, ratio, pattern=None):
     nets = {"R": ("MREF", "IN", "IN"), "O": ("MOUT", "OUT", "IN")}
     add_row(subckt, size, mirror_pattern(units, ratio, pattern), nets)
     return subckt
+
+
+# TRIODE CHAIN
+def chain_diffusion(width, per_row, place):
+    """Geometry of the device at place along a row of a triode chain, counted from where the chain enters the row.
+
+    Each contacted end region belongs to its end device alone, and an uncontacted region between
+    two gates is split between them, which is how Magic's extraction gives them.
+    """
+    from .chain import SHARED
+
+    def region(index):
+        if index in (0, per_row):
+            return round(width * SD_OUTER, 6), round(2 * width + 2 * SD_OUTER, 6)
+        return round(width * SHARED / 2, 6), round(width + SHARED, 6)
+
+    (drain_area, drain_perimeter), (source_area, source_perimeter) = region(place), region(place + 1)
+    return {"ad": drain_area, "as": source_area, "pd": drain_perimeter, "ps": source_perimeter}
+
+
+def triode_chain(name, size):
+    """Devices in series from A to B, each one's source the next one's drain, all gates on G."""
+    from .chain import check_chain
+
+    polarity = check_chain(size["device"], size["width"], size["length"], size["count"], size["per_row"])
+    bulk = "SUB" if polarity == "n" else "NW"
+    subckt = Subckt(name, ("A", "B", "G", bulk))
+    count, per_row = size["count"], size["per_row"]
+    nets = ["A"] + [f"N{index}" for index in range(1, count)] + ["B"]
+    for index in range(count):
+        subckt.add(f"M{index}", size["device"], (nets[index], "G", nets[index + 1], bulk), w=size["width"],
+                   l=size["length"], **chain_diffusion(size["width"], per_row, index % per_row))
+    return subckt
