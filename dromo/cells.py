@@ -52,8 +52,12 @@ def guard_nfet():
 # MATCHED ROWS
 # The balance servo's input pair has 140 um2 a side, for a 3-sigma offset of 5 mV.
 SERVO_PAIR = {"device": "pfet_01v8_lvt", "width": 5.0, "length": 7.0, "units": 2}
-BIAS_N = {"device": "nfet_01v8_lvt", "width": 2.0, "length": 4.0, "units": 1, "ratio": 4}
-BIAS_P = {"device": "pfet_01v8_lvt", "width": 2.0, "length": 4.0, "units": 2, "ratio": 1}  # two units, so the row is symmetric
+# an NB mirror of one unit of the beta-multiplier's diode side into four
+BIAS_N = {"device": design.BIAS_N["device"], "width": design.BIAS_N["width"], "length": design.BIAS_N["length"],
+          "units": design.BIAS_N["fingers"] // 2, "ratio": 4}
+# the beta-multiplier's pFET mirror, each side of design.BIAS_P in two units, so the row is symmetric
+BIAS_P = {"device": design.BIAS_P["device"], "width": design.BIAS_P["width"], "length": design.BIAS_P["length"],
+          "units": design.BIAS_P["fingers"] // 2, "ratio": 1}
 
 
 def pair_servo():
@@ -68,7 +72,7 @@ def mirror_bias(name, size):
 
 # BIAS RESISTOR
 # The beta-multiplier's resistor, about 50 Mohm with its gates at VDD18. Four devices a row keep the cell near square.
-CHAIN_BIAS = {"device": "nfet_01v8_lvt", "width": 0.42, "length": 20.0, "count": 300, "per_row": 4}
+CHAIN_BIAS = design.BIAS_R
 
 
 def chain_bias():

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from .tech import DEVICES, GRID, KIT, LENGTH_MIN, WIDTH_MIN
 
 NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
-MOS = {"nfet_01v8_lvt", "pfet_01v8_lvt"}
+MOS = {"nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"}
 CAPACITORS = {"cap_mim_m3_1"}
 DIFFUSION = {"ad", "as", "pd", "ps"}   # um2 and um, which the kit's scale option turns into m2 and m
 ORDER = ("w", "l", "ad", "as", "pd", "ps")

@@ -162,16 +162,21 @@ def chain_diffusion(width, per_row, place):
     return {"ad": drain_area, "as": source_area, "pd": drain_perimeter, "ps": source_perimeter}
 
 
+def add_chain(subckt, prefix, size, a, b, gate, bulk):
+    """Add devices in series from a to b, each one's source the next one's drain, all gates on gate."""
+    count, per_row = size["count"], size["per_row"]
+    nets = [a] + [f"{prefix}N{index}" for index in range(1, count)] + [b]
+    for index in range(count):
+        subckt.add(f"{prefix}{index}", size["device"], (nets[index], gate, nets[index + 1], bulk),
+                   w=size["width"], l=size["length"], **chain_diffusion(size["width"], per_row, index % per_row))
+
+
 def triode_chain(name, size):
-    """Devices in series from A to B, each one's source the next one's drain, all gates on G."""
+    """A chain alone, from A to B with its gates on G."""
     from .chain import check_chain
 
     polarity = check_chain(size["device"], size["width"], size["length"], size["count"], size["per_row"])
     bulk = "SUB" if polarity == "n" else "NW"
     subckt = Subckt(name, ("A", "B", "G", bulk))
-    count, per_row = size["count"], size["per_row"]
-    nets = ["A"] + [f"N{index}" for index in range(1, count)] + ["B"]
-    for index in range(count):
-        subckt.add(f"M{index}", size["device"], (nets[index], "G", nets[index + 1], bulk), w=size["width"],
-                   l=size["length"], **chain_diffusion(size["width"], per_row, index % per_row))
+    add_chain(subckt, "M", size, "A", "B", "G", bulk)
     return subckt

@@ -133,11 +133,15 @@ RULES = {
 }
 
 # DEVICES
-# The only transistors that the oscillator uses; lengths below LENGTH_MIN are refused
-# by the project, widths below the kit's model bins by ngspice.
+# The transistors that the oscillator uses; lengths below LENGTH_MIN are refused by the
+# project, widths below the kit's model bins by ngspice. The lvt devices carry the 0.3 V
+# domain. The standard-threshold ones only switch on VDD18, where an lvt device held off
+# still leaks nanoamperes at ff_hot.
 DEVICES = {
     "nfet_01v8_lvt": "sky130_fd_pr__nfet_01v8_lvt",
     "pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt",
+    "nfet_01v8": "sky130_fd_pr__nfet_01v8",
+    "pfet_01v8": "sky130_fd_pr__pfet_01v8",
     "cap_mim_m3_1": "sky130_fd_pr__cap_mim_m3_1",
 }
 WIDTH_MIN = 0.42

@@ -100,7 +100,7 @@ def test_refused_size_writes_no_layout(tmp_path, monkeypatch, key, value, messag
 @pytest.mark.parametrize("key, value, message", [
     ("width", 4.203, "w = 4.203 um is off the 0.005 um grid"),
     ("width", 0.415, "w = 0.415 um is below 0.42 um"),
-    ("device", "nfet_01v8", "device 'nfet_01v8' is not one of"),
+    ("device", "nokit", "device 'nokit' is not one of"),
 ])
 def test_refused_size_writes_no_schematic(tmp_path, monkeypatch, key, value, message):
     monkeypatch.setitem(design.MFN, key, value)

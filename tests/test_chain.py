@@ -149,7 +149,7 @@ def test_schematic_follows_the_chain():
     for instance, following in zip(instances, instances[1:]):
         assert instance.pins[2] == following.pins[0]
     nets = [instance.pins[0] for instance in instances] + [instances[-1].pins[2]]
-    assert nets == ["A"] + [f"N{index}" for index in range(1, BIAS["count"])] + ["B"]
+    assert nets == ["A"] + [f"MN{index}" for index in range(1, BIAS["count"])] + ["B"]
     assert {instance.pins[1:4:2] for instance in instances} == {("G", "SUB")}
     assert " m=" not in write(schematics.triode_chain("chain_bias", BIAS))
 
@@ -260,7 +260,7 @@ BAD = [
     ({"per_row": -4}, "per_row must be a positive integer"),
     ({"count": 301, "per_row": 20}, "count 301 is not a multiple of per_row 20"),
     ({"per_row": 600}, "count 300 is not a multiple of per_row 600"),
-    ({"device": "nfet_01v8"}, "device 'nfet_01v8' is not a kit device"),
+    ({"device": "nokit"}, "device 'nokit' is not a kit device"),
     ({"device": "cap_mim_m3_1"}, "device 'cap_mim_m3_1' cannot be drawn as a triode chain"),
     ({"device": None}, "device None is not a kit device"),
 ]

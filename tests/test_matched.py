@@ -272,7 +272,7 @@ BAD = [
     ({"units": -1}, "units must be a positive integer"),
     ({"units": 1.5}, "units must be a positive integer"),
     ({"units": True}, "units must be a positive integer"),
-    ({"device": "nfet_01v8"}, "device 'nfet_01v8' is not a kit device"),
+    ({"device": "nokit"}, "device 'nokit' is not a kit device"),
     ({"device": "cap_mim_m3_1"}, "device 'cap_mim_m3_1' cannot be drawn"),
     ({"device": None}, "device None is not a kit device"),
 ]

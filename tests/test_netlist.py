@@ -96,7 +96,7 @@ def test_mim_takes_no_diffusion():
 
 def test_unknown_device_refused():
     with pytest.raises(ValueError, match="not one of"):
-        write(small("nfet_01v8"))
+        write(small("nokit"))
 
 
 def test_wrong_pin_count_refused():
