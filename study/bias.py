@@ -55,10 +55,12 @@ OPERATING = "\n".join([
 
 RAMPED = "\n".join([
     f"tran {STEP:g} {RUN:g} 0 {STEP:g}",
-    f"meas tran i_final find -i(vprobe) at={RUN:g}",
-    "let target = 0.9 * i_final",
-    "meas tran t_start when -i(vprobe)=target cross=last",
+    f"meas tran i_into_probe find i(vprobe) at={RUN:g}",
+    "let i_final = -i_into_probe",
+    "let target = 0.9 * i_into_probe",
+    "meas tran t_start when i(vprobe)=target cross=last",
     f"meas tran y_final find v(xbias.y) at={RUN:g}",
+    "print i_final",
 ])
 
 
