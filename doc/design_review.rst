@@ -160,10 +160,12 @@ today, and the matching row stands in ``signoff/pending``.
    * - 22
      - The start-up current has no bias that holds its window.
      - high
-     - The study gives the window: at least 151 nA of header saturation current at ss_cold and 400
-       to 800 nA at ff_hot with BN from VDD, so the start-up current must rise by 2.6 to 5 times
-       from ss_cold to ff_hot, more than a PTAT bias alone gives.
-     - ``python -m study.tables``, table Start-up point; the regulator is not built yet
+     - The study gives the window: at least 151 nA of header saturation current at ss_cold, which
+       the header's width sets, and 400 to 800 nA at ff_hot with BN from VDD, which the bias sets
+       through the header's replica (case 40). The beta-multiplier on VDD18 gives 0.685, 0.880 and
+       1.130 nA a branch at ss_cold, tt and ff_hot. The header and its replica are not built yet.
+     - ``python -m study.tables``, table Start-up point; ``python -m study.bias``;
+       ``tests/test_bias.py``
    * - 23
      - With fixed bulks the tt steady current and the swing collide.
      - high
@@ -187,13 +189,15 @@ today, and the matching row stands in ``signoff/pending``.
    * - 26
      - The beta-multiplier cannot run from 0.3 V.
      - high
-     - The bias runs from VDD18.
-     - not built yet
+     - The bias runs from VDD18, on the schematic (``xo_bias`` in ``dromo/regulator.py``). It
+       starts from a VDD18 ramp at every corner within 3.5 ms.
+     - ``tests/test_bias.py``; ``python -m study.bias``
    * - 27
      - VDD18 noise reaches the bias through the resistor's gate.
      - medium
-     - The gate is fed through a pseudo-resistor.
-     - not built yet
+     - The gate is fed through a pseudo-resistor, and precharged at start-up (case 42). The step
+       itself is not simulated yet.
+     - not built yet (the ripple bench)
    * - 28
      - ngspice's default gmin sets the slow levels.
      - high
@@ -276,3 +280,48 @@ today, and the matching row stands in ``signoff/pending``.
      - The extra output unit goes to the right, and mirror_bias_p is drawn with two reference
        units. A block that needs a 1:1 mirror of one unit gets the offset.
      - ``tests/test_matched.py`` (the default patterns)
+   * - 40
+     - Found while the bias was designed. doc/study.md read the start-up window as a rise of 2.6 to 5
+       times in the bias from ss_cold to ff_hot. The 151 nA at ss_cold is the header's saturation
+       current at full drive, set by its width, so only ff_hot constrains the bias.
+     - medium
+     - doc/study.md is corrected. The bias must hold 400 to 800 nA at ff_hot through the header's
+       ratio, and its spread over the corners is free.
+     - ``doc/regulator.md``; the header is not built yet
+   * - 41
+     - Found while the bias was designed. An lvt pFET mirror of 2/4 um carries a nanoampere at
+       ff_hot in its leakage, with a few tens of millivolts of gate drive, and the branch current
+       then rises about 2.4 times from tt.
+     - medium
+     - The mirror is 0.42/20 um, and mirror_bias_p is drawn at that size.
+     - ``python -m study.bias``; ``tests/test_bias.py``
+   * - 42
+     - Found while the bias was designed. The pseudo-resistor on the resistor's gate (finding 27)
+       keeps that gate near 0 V for about 0.7 s at tt and 2 minutes at ss_cold after VDD18 rises,
+       and the bias stays off as long.
+     - high
+     - The start-up node Y precharges the gate through a standard-threshold pFET until the bias
+       runs.
+     - ``tests/test_bias.py`` (the ss_cold ramp)
+   * - 43
+     - Found in the header study. The header must be 337 um wide for the ss_cold core's 31 nA at
+       5 mV, and at that width it leaks 16 uA at ff_hot with its gate at VDD. With VDD18 absent no
+       gate level can hold vdd18_absent_current (30 nA).
+     - high
+     - None yet. A footer, an nfet_01v8 between the core's sources and VSS on the VDD18
+       power-good, leaks 3.2 pA/um at ff_hot with its gate at 0 and is proposed.
+     - ``python -m study.header``; the power-up bench is not built yet
+   * - 44
+     - Found in the chain's resistance check. At ff_hot about 80 pA leaks from the chain into the
+       substrate with the chain at 0.2 V, 8 % of a branch, so the current at its two ends differs.
+     - low
+     - None. At ff_hot the drop over the chain's resistance gives 1.06 nA against the branch's
+       1.13 nA, well inside the third that the bias may be off by there.
+     - ``tests/test_chain.py`` (at tt); ``python -m study.bias``
+   * - 45
+     - Found in the chain's sign-off. chain_bias is 6,277 um2 against the 5,500 um2 that the area
+       table gives the bias resistor, so the area stretch row is further at risk.
+     - low
+     - None yet. A tap strip in every other gap between row pairs would save about 9 % of its
+       height.
+     - ``signoff run`` (chain_bias.area_um2)

@@ -1,6 +1,6 @@
 # Primitives
 
-The blocks are drawn from six primitive generators. Each takes electrical parameters (device,
+The blocks are drawn from seven primitive generators. Each takes electrical parameters (device,
 finger width and length, fingers or units, a pattern string) and draws from the rule values in
 `dromo/tech.py`. Each primitive is also a cell of its own in `signoff/xo32k.toml`, at the size that
 a block uses, with a schematic from `dromo/schematics.py` written through the netlist writer.
@@ -11,19 +11,21 @@ signed off alone is the one placed in the core.
 |---|---|---|---|---|---|
 | Interdigitated pair with dummies | `matched.pair` | pair_servo | pfet_01v8_lvt 5/7 um, 2 units (4 fingers) a side, ABBA | DA, DB, GA, GB, S, B | balance servo input pair (regulator) |
 | Current mirror with end dummies | `matched.mirror` | mirror_bias_n | nfet_01v8_lvt 2/4 um, 1 unit to 4, OOROO | IN, OUT, S, B | bias (regulator) |
-| | | mirror_bias_p | pfet_01v8_lvt 2/4 um, 2 units to 2, ORRO | IN, OUT, S, B | bias on VDD18 (regulator) |
+| | | mirror_bias_p | pfet_01v8_lvt 0.42/20 um, 2 units to 2, ORRO | IN, OUT, S, B | the bias's mirror on VDD18 (regulator) |
 | Deep n-well NMOS tile | `tiles.nmos_dnw_tile` | dnw_mn | MN, 220 fingers of 10/1.25 um in 4 rows | D, G, S, B, NW, SUB | xo_core |
 | N-well and p-tap guard rings | `guard.guard_rings` | guard_nfet | MFN's nFET (2 x 4.2/0.5 um) in its bulk ring, an nwell guard ring and a p-tap ring | D, G, S, SUB, NWG | domain separation in the squarer |
 | MIM array with dummy ring | `mim.mim_array` | mim_c12 | 4 x 4 units of 11 x 11 um, C1 and C2 common-centroid | BP, BN, FB | xo_core |
 | | | mim_load | 4 x 11 units of 11 x 11 um (10.94 pF nominal) | XOUT, VSS | COUT of xo_top |
 | Pseudo-resistor | `primitives.pseudo_resistor` | pseudo_rf | two pfet_01v8_lvt 0.42/1.0 um | A, B, MID | Rf in xo_core |
+| Triode chain | `chain.triode_chain` | chain_bias | 300 nfet_01v8_lvt of 0.42/20 um in series, 4 a row | A, B, G, SUB | the bias resistor (regulator) |
 
-The regulator and the squarer are not designed yet, so the sizes of pair_servo, the two mirrors
-and guard_nfet are those that the plan and the study point to today. The pair has 140 um2 of gate
-a device, which is the area that the plan gives for a 3-sigma servo offset of 5 mV. The mirrors'
-size and ratio stand in for the beta-multiplier's, whose resistor and branch current are chosen
-with the regulator. mim_load holds COUT's tt value from the study (10.87 pF). CIN (3.62 pF) takes
-about 15 units of the same array and is not listed separately.
+The squarer is not designed yet, and of the regulator only the bias is (doc/regulator.md). So
+the sizes of pair_servo, mirror_bias_n and guard_nfet are those that the plan and the study point
+to today. The pair has 140 um2 of gate a device, which is the area that the plan gives for a
+3-sigma servo offset of 5 mV. mirror_bias_n is one unit of the bias's diode side mirrored into four,
+as the regulator's NB mirrors will be. mirror_bias_p and chain_bias are the bias's own pFET mirror
+and resistor. mim_load holds COUT's tt value from the study (10.87 pF). CIN (3.62 pF) takes about
+15 units of the same array and is not listed separately.
 
 ## Matched rows
 
@@ -51,6 +53,15 @@ tile's outline, implants and wells included. A p ring keeps difftap.3 plus the i
 that its psdm stays off any nsdm inside. A met2 bridge can join two p-taps on the substrate, such
 as the tile's bulk ring and the outer ring, because two p-taps of different nets on one substrate
 would be shorted through it.
+
+## Triode chain
+
+A chain is a stack of gates on one diffusion, with no contact between neighbouring gates, so a row
+of k gates is k devices in series. The regions between gates are 0.21 um long (poly.2) and are
+split between their two devices in the schematic, as Magic extracts them. Contacts sit only at the
+two ends of a row, and met1 joins the rows into a serpentine. Two rows share each poly strap, and a
+p-tap strip runs between row pairs to keep every n-diff within LU.2.1 of a tap. With its gates at
+VDD18, chain_bias measures 50.5 Mohm at tt with 10 mV across it (`tests/test_chain.py`).
 
 ## Refused input
 
@@ -86,18 +97,19 @@ Magic's poly.4 rule fails on pseudo_rf and both cores.
 
 ## Sign-off figures
 
-From the CI run of `.ci/run` on a clean clone of c583aa4, pinned to two cores. Every cell passes
-drc, lvs and pex.
+From `signoff run signoff/xo32k.toml --only drc,lvs,pex` on c1e0c64 with the mirror and chain
+sizes of this note. Every cell passes drc, lvs and pex.
 
 | Cell | Devices matched | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|---|
 | pair_servo | 10 | 731 | 146 |
 | mirror_bias_n | 12 | 305 | 30 |
-| mirror_bias_p | 10 | 262 | 61 |
+| mirror_bias_p | 10 | 871 | 215 |
 | dnw_mn | 220 | 5,793 | 1,667 |
 | guard_nfet | 2 | 131 | 14 |
 | mim_c12 | 16 | 2,626 | 299 |
 | mim_load | 44 | 6,889 | 677 |
 | pseudo_rf | 2 | 19 | 4 |
+| chain_bias | 300 | 6,277 | 657 |
 
 Devices are counted as netgen matched them, one a finger or a MIM unit, dummies included.

@@ -133,13 +133,14 @@ ff_hot, where rneg_ratio reaches 5 only near VCORE 0.2 V with BN pulled from VDD
 | ss_cold | 31 nA at 0.295 V | header saturation current of 151 nA or more, for the 5 mV drop |
 | ff_hot | 1.79 uA at 0.295 V | about 400 to 800 nA, VCORE 0.18 to 0.23 V |
 
-The start-up current must therefore rise by a factor of 2.6 to 5 from ss_cold to ff_hot. A
-PTAT bias gives 1.4 over that range, so the bias resistor must fall by about a factor of 2 as
-well. The subthreshold beta-multiplier with a triode nfet_01v8_lvt resistor gated from VDD18
-is the candidate (finding 26 rules out the 0.3 V rail), and its resistance falls with the
-higher VDD18 of ff_hot. Starting with BN's source at VSS at ff_hot widens the window there
-(rneg_ratio 4.7 to 7.3 from 0.12 to 0.3 V), so the regulator's start level for BN is a
-second knob. Neither is built yet.
+The 151 nA at ss_cold is the header's saturation current at full drive, which its width sets,
+while at ff_hot the header limits the core. So the bias needs to be accurate at ff_hot only, and
+its spread over the corners is free (doc/regulator.md). An earlier version of this note read the
+two as a ratio of 2.6 to 5 that the bias had to rise by. The bias is a subthreshold
+beta-multiplier on VDD18 with a triode nfet_01v8_lvt resistor (finding 26 rules out the 0.3 V
+rail), now drawn on the schematic. Starting with BN's source at VSS at ff_hot widens the window
+there (rneg_ratio 4.7 to 7.3 from 0.12 to 0.3 V), so the regulator's start level for BN is a
+second knob, which is not built yet.
 
 ## Minimum VDD at ss_cold
 
