@@ -5,21 +5,24 @@ from pathlib import Path
 
 import gdstk
 
-from . import cells, schematics
+from . import cells, regulator, schematics, top
 from .netlist import write
 from .tech import GRID
 
 SCHEMATICS = {
     "xo_core": lambda: schematics.xo_core(plain=False),
     "xo_core_plain": lambda: schematics.xo_core(plain=True),
+    "xo_regulator": regulator.xo_regulator,
+    "xo_top": top.xo_top,
 }
 SCHEMATICS.update({name: schematic for name, (_, schematic) in cells.CELLS.items()})
 
 
 def layouts():
-    from . import blocks
+    from . import blocks, regulator_layout
     drawn = {name: (lambda name=name: blocks.xo_core(plain=name.endswith("_plain"))) for name in blocks.CELLS}
     drawn.update({name: (lambda layout=layout: layout().cell) for name, (layout, _) in cells.CELLS.items()})
+    drawn[regulator_layout.NAME] = regulator_layout.xo_regulator
     return drawn
 
 

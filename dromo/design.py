@@ -39,3 +39,61 @@ BIAS_PORTS = ("VDD18", "VSS", "NB", "PB")
 
 def bias():
     return {"P": BIAS_P, "N": BIAS_N, "K": BIAS_K, "R": BIAS_R, "FEED": BIAS_FEED, **BIAS_START}
+
+
+# XO_REGULATOR
+# The header is sized for the ss_cold core's 31 nA at 5 mV of drop; its replica is one finger of
+# the same device, so the header passes 144 times the replica current when the core can take it.
+HEADER = {"device": "pfet_01v8_lvt", "width": 2.5, "length": 0.35, "fingers": 144, "rows": 4}
+REPLICA = {"device": "pfet_01v8_lvt", "width": 2.5, "length": 0.35, "fingers": 1}
+REFERENCE_UNITS = 4   # units of BIAS_N that the replica must carry
+# The pFET mirrors on VDD18 are one unit of the bias's own pFET each, for the reason given there.
+SERVO = {
+    "diode": {"device": "nfet_01v8_lvt", "width": 5.0, "length": 1.0, "fingers": 4},
+    "mirror": BIAS_P,
+}
+CTRL_CAP = {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 1}
+# VDD reaches the header and the replica through a standard-threshold nFET that the VDD18
+# power-good turns on; with VDD18 absent its gate is at 0 and it leaks 3 pA/um at ff_hot.
+SWITCH = {"device": "nfet_01v8", "width": 5.0, "length": 0.5, "fingers": 2}
+GOOD = {
+    "n": {"device": "nfet_01v8", "width": 0.42, "length": 4.0, "fingers": 1},
+    "p": {"device": "pfet_01v8", "width": 0.42, "length": 4.0, "fingers": 1},
+}
+DETECTOR = {
+    "sense": {"device": "nfet_01v8_lvt", "width": 10.0, "length": 1.0, "fingers": 1},
+    "mirror": {"device": "pfet_01v8_lvt", "width": 0.42, "length": 20.0},
+    "ratio": (2, 5),   # the mirror's input and output fingers; the loop holds mean I(XOUT side) at 2.5 times the DC side
+    "steer": {"device": "pfet_01v8_lvt", "width": 0.42, "length": 20.0, "fingers": 1},
+    "source_units": 5,   # units of BIAS_P that the detector can steer into VCTRL
+}
+FILTER = {
+    "resistor": {"device": "pfet_01v8_lvt", "width": 0.42, "length": 1.0},
+    "cap": {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 16},
+}
+REGULATOR_PORTS = ("VDD", "VDD18", "VSS", "VCORE", "XOUT", "VCTRL", "VF", "NB", "PB", "PG")
+
+
+def regulator():
+    return {"bias": bias(), "header": HEADER, "replica": REPLICA, "units": REFERENCE_UNITS, "servo": SERVO,
+            "ctrl_cap": CTRL_CAP, "switch": SWITCH, "good": GOOD, "detector": DETECTOR, "filter": FILTER}
+
+
+# BULK NETWORK OF XO_TOP
+# The balance servo holds XOUT's mean at VCORE/2 by moving BP; its pair has 140 um2 a side. The
+# pair is standard-threshold because an lvt pFET at ff_hot lifts its source only 8 mV above its
+# inputs at a nanoampere, which leaves it in triode.
+BALANCE = {
+    "pair": {"device": "pfet_01v8", "width": 5.0, "length": 7.0, "fingers": 4},
+    "load": {"device": "nfet_01v8_lvt", "width": 5.0, "length": 7.0, "fingers": 4},
+    "gain": {"device": "nfet_01v8_lvt", "width": 5.0, "length": 7.0, "fingers": 4},
+    "tail_units": 2,   # units of BIAS_P
+    "out_units": 1,
+    "half": {"device": "pfet_01v8_lvt", "width": 2.0, "length": 20.0, "fingers": 1},
+    "comp": {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 4},
+}
+# BN is pulled toward VDD by about one bias unit, mirrored onto the 0.3 V rail.
+BN_PULL = {"device": "pfet_01v8_lvt", "width": 10.0, "length": 2.0, "fingers": 2}
+CIN = {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 15}
+COUT = {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 39}
+TOP_PORTS = ("XIN", "XOUT", "VDD", "VDD18", "VSS")

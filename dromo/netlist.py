@@ -33,6 +33,15 @@ class Subckt:
     def add(self, name, device, pins, **params):
         self.instances.append(Instance(name, device, tuple(pins), params))
 
+    def merge(self, other, prefix, nets):
+        """Copy every device of other in flat, names prefixed; nets maps its ports, and its inner nets get the prefix."""
+        missing = [port for port in other.ports if port not in nets]
+        if missing:
+            raise ValueError(f"{self.name}: ports {missing} of {other.name} are not connected")
+        for instance in other.instances:
+            pins = tuple(nets.get(pin, f"{prefix}{pin}") for pin in instance.pins)
+            self.add(f"{prefix}{instance.name}", instance.device, pins, **instance.params)
+
 
 def number(value, what):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):

@@ -11,6 +11,15 @@ from .tech import GRID, LENGTH_MIN, RULES, SD_INNER, SD_OUTER, WIDTH_MIN, snap
 # MOS PITCH
 BUS = 0.32  # met2 bus height, room for one row of via1
 
+# TRANSISTORS
+# kit device: polarity, and whether its diffusion carries lvtn
+THRESHOLD = {
+    "nfet_01v8_lvt": ("n", True),
+    "pfet_01v8_lvt": ("p", True),
+    "nfet_01v8": ("n", False),
+    "pfet_01v8": ("p", False),
+}
+
 # TAP RING
 TAP_WIDTH = snap(RULES["licon.1"] + 2 * RULES["licon.5c"])  # tap, li and met1 ring width
 WELL_MARGIN = snap(max(RULES["difftap.10"], (RULES["nwell.1"] - TAP_WIDTH) / 2))  # nwell past an n-tap ring
@@ -60,8 +69,20 @@ def check_polarity(polarity, what="polarity"):
         raise ValueError(f"{what} must be 'n' or 'p', got {polarity!r}")
 
 
+def check_device(device, polarity):
+    """Return whether a kit transistor of the polarity is lvt; None stands for the polarity's lvt device."""
+    if device is None:
+        return True
+    if not isinstance(device, str) or device not in THRESHOLD:
+        raise ValueError(f"device {device!r} is not a kit transistor, choose one of {sorted(THRESHOLD)}")
+    kind, lvt = THRESHOLD[device]
+    if kind != polarity:
+        raise ValueError(f"device {device} is not of polarity {polarity!r}")
+    return lvt
+
+
 # TRANSISTOR BODY
-def _fingers(cell, polarity, width, length, fingers):
+def _fingers(cell, polarity, width, length, fingers, lvt=True):
     """Draw diffusion, implants, gates, the gate strap and every region's contacts up to met1.
 
     Returns the centres of the source and drain regions, the y span of their li and the
@@ -75,8 +96,9 @@ def _fingers(cell, polarity, width, length, fingers):
     implant = "nsdm" if polarity == "n" else "psdm"
     grow = RULES["nsd.5a"]
     rect(cell, implant, -grow, -grow, diff_x1 + grow, width + grow)
-    lvt = RULES["lvtn.4b"]
-    rect(cell, "lvtn", -lvt, -lvt, diff_x1 + lvt, width + lvt)
+    if lvt:
+        grow = RULES["lvtn.4b"]
+        rect(cell, "lvtn", -grow, -grow, diff_x1 + grow, width + grow)
 
     # GATES AND STRAP
     cut = RULES["licon.1"]
@@ -119,19 +141,21 @@ def _fingers(cell, polarity, width, length, fingers):
             "gate_pad": gate_pad["met1"]}
 
 
-def mos(name, polarity, width, length, fingers=1):
-    """Draw a multi-finger lvt transistor with its source bus below and drain bus above, on met2.
+def mos(name, polarity, width, length, fingers=1, device=None):
+    """Draw a multi-finger transistor with its source bus below and drain bus above, on met2.
 
-    Regions 0, 2, 4 ... are sources and 1, 3, 5 ... drains. Gates are joined by a poly strap
-    above the diffusion, contacted on li, and brought to met1 at the left end. No well or tap
-    is drawn here.
+    device is the kit transistor (default the polarity's lvt one); a standard-threshold device
+    has no lvtn. Regions 0, 2, 4 ... are sources and 1, 3, 5 ... drains. Gates are joined by a
+    poly strap above the diffusion, contacted on li, and brought to met1 at the left end. No
+    well or tap is drawn here.
     """
     check_polarity(polarity)
+    lvt = check_device(device, polarity)
     check_fingers(fingers)
     check_size(width, length)
     width, length = snap(width), snap(length)
     cell = gdstk.Cell(name)
-    body = _fingers(cell, polarity, width, length, fingers)
+    body = _fingers(cell, polarity, width, length, fingers, lvt)
 
     # SOURCE AND DRAIN
     source_y = snap(-RULES["poly.8"] - 0.3 - BUS)
@@ -292,18 +316,20 @@ def tap_ring(name, kind, x0, y0, x1, y1, spacing=RULES["difftap.3"], pin=None):
     return Device(cell, {pin: ("met1",) + sides[0]})
 
 
-def inverter(name, n=(4.2, 0.5, 2), p=(0.42, 0.5, 1)):
+def inverter(name, n=(4.2, 0.5, 2), p=(0.42, 0.5, 1), devices=(None, None)):
     """Draw a CMOS inverter, nFET in a p-tap ring on the substrate and pFET above it in an nwell.
 
-    n and p are (finger width, length, fingers). The nFET source and the p-tap ring are VSS, the
-    pFET source and its n-tap ring are VCORE. Gates join on met2 at the left (IN) and drains in the
-    middle (OUT).
+    n and p are (finger width, length, fingers) and devices the nFET's and pFET's kit devices
+    (default lvt). The nFET source and the p-tap ring are VSS, the pFET source and its n-tap ring
+    are VCORE. Gates join on met2 at the left (IN) and drains in the middle (OUT).
     """
     for what, size in (("n", n), ("p", p)):
         if not isinstance(size, (tuple, list)) or len(size) != 3:
             raise ValueError(f"{what} must be (width, length, fingers), got {size!r}")
-    lower = mos(name + "_mn", "n", *n)
-    upper = mos(name + "_mp", "p", *p)
+    if not isinstance(devices, (tuple, list)) or len(devices) != 2:
+        raise ValueError(f"devices must be (nFET device, pFET device), got {devices!r}")
+    lower = mos(name + "_mn", "n", *n, device=devices[0])
+    upper = mos(name + "_mp", "p", *p, device=devices[1])
     cell = gdstk.Cell(name)
 
     # NFET AND ITS RING

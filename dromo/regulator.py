@@ -41,3 +41,65 @@ def bias(sizes=None):
     add_mos(subckt, "MSK", sizes["kick"], "NB", "Y", "VDD18", "VDD18")
     add_mos(subckt, "MSP", sizes["precharge"], "RG", "Y", "VDD18", "VDD18")
     return subckt
+
+
+def units(size, count):
+    """size with count times its fingers, for mirrors of a bias unit."""
+    return dict(size, fingers=size["fingers"] * count)
+
+
+def xo_regulator(sizes=None):
+    """The header with its replica servo, the amplitude detector and filter, the power switch and the bias.
+
+    The replica carries REFERENCE_UNITS of the bias, mirrored up onto VCTRL against the same
+    units sunk from it, so VCTRL settles where the replica carries exactly that and the header
+    passes its width ratio times it. Where no VCTRL can make the replica carry it (ss_cold),
+    VCTRL falls to VSS and the header is fully on. The detector steers current into VCTRL
+    once XOUT's swing lifts the mean current of the device on XOUT 2.5 times over the one on
+    the filter node VF.
+    """
+    sizes = sizes or design.regulator()
+    subckt = Subckt("xo_regulator", design.REGULATOR_PORTS)
+    subckt.merge(bias(sizes["bias"]), "B", {"VDD18": "VDD18", "VSS": "VSS", "NB": "NB", "PB": "PB"})
+    unit_n, unit_p = sizes["bias"]["N"], sizes["bias"]["P"]
+
+    # POWER SWITCH
+    # PG follows the bias's start-up node, so the header sees VDD only once the bias runs.
+    good = sizes["good"]
+    add_mos(subckt, "MGN1", good["n"], "PGB", "BY", "VSS", "VSS")
+    add_mos(subckt, "MGP1", good["p"], "PGB", "BY", "VDD18", "VDD18")
+    add_mos(subckt, "MGN2", good["n"], "PG", "PGB", "VSS", "VSS")
+    add_mos(subckt, "MGP2", good["p"], "PG", "PGB", "VDD18", "VDD18")
+    add_mos(subckt, "MSW", sizes["switch"], "VDD", "PG", "VSW", "VSS")
+
+    # HEADER AND REPLICA
+    add_mos(subckt, "MH", sizes["header"], "VCORE", "VCTRL", "VSW", "VDD")
+    add_mos(subckt, "MHR", sizes["replica"], "RD", "VCTRL", "VSW", "VDD")
+    add_mim(subckt, "CC", sizes["ctrl_cap"], "VCTRL", "VSS")
+
+    # REPLICA SERVO
+    servo = sizes["servo"]
+    add_mos(subckt, "MRD", servo["diode"], "RD", "RD", "VSS", "VSS")
+    add_mos(subckt, "MRM", servo["diode"], "PD", "RD", "VSS", "VSS")
+    add_mos(subckt, "MPD", servo["mirror"], "PD", "PD", "VDD18", "VDD18")
+    add_mos(subckt, "MPM", servo["mirror"], "VCTRL", "PD", "VDD18", "VDD18")
+    add_mos(subckt, "MRS", units(unit_n, sizes["units"]), "VCTRL", "NB", "VSS", "VSS")
+
+    # AMPLITUDE FILTER
+    resistor = sizes["filter"]["resistor"]
+    subckt.add("MRP_0", resistor["device"], ("RPMID", "RPMID", "XOUT", "RPMID"), w=resistor["width"],
+               l=resistor["length"], **diffusion(resistor["width"], 2, 0))
+    subckt.add("MRP_1", resistor["device"], ("VF", "RPMID", "RPMID", "RPMID"), w=resistor["width"],
+               l=resistor["length"], **diffusion(resistor["width"], 2, 1))
+    add_mim(subckt, "CF", sizes["filter"]["cap"], "VF", "VSS")
+
+    # AMPLITUDE DETECTOR
+    detector = sizes["detector"]
+    inputs, outputs = detector["ratio"]
+    add_mos(subckt, "MDA", detector["sense"], "DA", "XOUT", "VSS", "VSS")
+    add_mos(subckt, "MDB", detector["sense"], "DB", "VF", "VSS", "VSS")
+    add_mos(subckt, "MDC", dict(detector["mirror"], fingers=inputs), "DB", "DB", "VDD18", "VDD18")
+    add_mos(subckt, "MDD", dict(detector["mirror"], fingers=outputs), "DA", "DB", "VDD18", "VDD18")
+    add_mos(subckt, "MDS", units(unit_p, detector["source_units"]), "DS", "PB", "VDD18", "VDD18")
+    add_mos(subckt, "MDE", detector["steer"], "VCTRL", "DA", "DS", "VDD18")
+    return subckt

@@ -244,6 +244,31 @@ def simple_critical_gm(rm, c, c0, omega=OMEGA):
     return rm / rneg_coefficient(c, c0, omega)
 
 
+def pierce_rneg(gm, c_in, c_out, c_bridge, omega=OMEGA):
+    """The simple form with unequal pins, c_bridge across them in place of 2 c0's share.
+
+    With c_in = c_out = c and c_bridge = c0 it is simple_rneg.
+    """
+    for what, value in (("gm", gm), ("c_in", c_in), ("c_out", c_out), ("c_bridge", c_bridge)):
+        if not math.isfinite(value):
+            raise SizingError(f"{what} is not finite: {value!r}")
+    if min(c_in, c_out) <= 0 or c_bridge < 0:
+        raise SizingError(f"pin capacitances must be positive, got {c_in:.4g}, {c_out:.4g} and {c_bridge:.4g} F")
+    series = c_in * c_out
+    return -gm * series / (omega ** 2 * (series + c_bridge * (c_in + c_out)) ** 2)
+
+
+def agrees(measured, predicted, low=0.8, high=1.25):
+    """measured over predicted within [low, high]; either missing or not finite fails."""
+    for what, value in (("measured", measured), ("predicted", predicted)):
+        if value is None or not math.isfinite(value):
+            raise SizingError(f"{what} value is not a number: {value!r}")
+    if predicted == 0:
+        raise SizingError("predicted value is zero")
+    ratio = measured / predicted
+    return low <= ratio <= high, ratio
+
+
 def bisect(function, low, high, halvings=60):
     """Root of function between low and high, where it changes sign."""
     low_value = function(low)

@@ -5,7 +5,7 @@ import gdstk
 from .geometry import cut_fill, rect
 from .primitives import (
     BUS, TAP_WIDTH, Device, _bbox, _frame, _gate_to_met2, _grow, _ring, _to_origin,
-    check_fingers, check_polarity, check_size, mos, place,
+    check_device, check_fingers, check_polarity, check_size, mos, place,
 )
 from .tech import RULES, snap
 
@@ -23,19 +23,21 @@ def _span(pins):
 
 
 # TRANSISTOR ROWS
-def mos_rows(name, polarity, width, length, fingers, rows=1):
+def mos_rows(name, polarity, width, length, fingers, rows=1, device=None):
     """Draw a transistor as rows of equal fingers stacked upwards, with its gate on met2.
 
     Odd rows are flipped, so that each pair of neighbouring rows shares a drain or a source bus.
     Met2 straps join the source buses at the left end, the drain buses at the right end and the
     gate pads left of the source strap. S and D are the topmost buses of their nets and G is the
     gate strap, or the gate pad of a single row. Also returns the y spans between the diffusions
-    of rows that share a source bus, where a tile puts its bulk tap strips.
+    of rows that share a source bus, where a tile puts its bulk tap strips. device is the kit
+    transistor, as mos takes it.
     """
     check_polarity(polarity)
+    check_device(device, polarity)
     check_rows(fingers, rows)
     check_size(width, length)
-    row = mos(f"{name}_m{polarity}", polarity, width, length, fingers // rows)
+    row = mos(f"{name}_m{polarity}", polarity, width, length, fingers // rows, device)
     cell = gdstk.Cell(name)
     if rows == 1:
         pins = place(cell, row)
@@ -135,13 +137,13 @@ def nmos_dnw_tile(name, width, length, fingers, keepout=RULES["nwell.7"], rows=1
     return _to_origin(Device(cell, pins))
 
 
-def pmos_tile(name, width, length, fingers, guard=True, rows=1):
-    """Draw an lvt pFET in rows (mos_rows) in its own nwell, with an n-tap ring as its bulk (pin B).
+def pmos_tile(name, width, length, fingers, guard=True, rows=1, device=None):
+    """Draw a pFET in rows (mos_rows) in its own nwell, with an n-tap ring as its bulk (pin B).
 
     A strip of n-tap across each source gap joins the ring. With guard, a p-tap ring on the
-    substrate (pin SUB) is drawn around the nwell.
+    substrate (pin SUB) is drawn around the nwell. device defaults to pfet_01v8_lvt.
     """
-    cell, pins, gaps = mos_rows(name, "p", width, length, fingers, rows)
+    cell, pins, gaps = mos_rows(name, "p", width, length, fingers, rows, device)
 
     hole = _grow(_bbox(cell), RULES["difftap.3"])
     outer, sides = _ring(cell, "n", *hole)
@@ -155,9 +157,9 @@ def pmos_tile(name, width, length, fingers, guard=True, rows=1):
     return _to_origin(Device(cell, pins))
 
 
-def nmos_tile(name, width, length, fingers, rows=1):
-    """Draw an lvt nFET in rows (mos_rows) on the substrate, inside a p-tap ring as its bulk (pin B)."""
-    cell, pins, gaps = mos_rows(name, "n", width, length, fingers, rows)
+def nmos_tile(name, width, length, fingers, rows=1, device=None):
+    """Draw an nFET in rows (mos_rows) on the substrate, inside a p-tap ring as its bulk (pin B); device defaults to nfet_01v8_lvt."""
+    cell, pins, gaps = mos_rows(name, "n", width, length, fingers, rows, device)
     hole = _grow(_bbox(cell), RULES["difftap.3"])
     _, sides = _ring(cell, "p", *hole)
     _tap_strips(cell, "p", gaps, hole)

@@ -1,0 +1,275 @@
+"""Layout of xo_regulator: two bands of tiles around a channel of met2 tracks, one a net."""
+
+import gdstk
+
+from . import cells, chain, design, matched
+from .channel import Channel
+from .geometry import rect
+from .mim import mim_array
+from .primitives import _via_strip, inverter, place, pseudo_resistor
+from .tech import LAYERS, snap
+from .tiles import nmos_tile, pmos_tile
+
+NAME = "xo_regulator"
+
+# PLACEMENT
+TILE_GAP = 1.5      # between tiles, and from a band to the channel
+CAP_GAP = 2.5       # beside a MIM array, room for its exit riser
+CF_INSET = 4.0      # CF's plate below the chain's edge at the channel
+SOURCE_ROWS = 5     # MDS in rows of four fingers, as wide as the chain
+
+# CHANNEL
+# Nets from the lower band take the low tracks, so that few risers cross the channel.
+NETS = ("VSS", "BRS", "BRG", "VF", "XOUT", "RD", "VSW", "VDD", "VCORE", "PG", "PGB", "BY", "NB",
+        "VCTRL", "PD", "PB", "DS", "DA", "DB", "VDD18")
+
+
+# TILES
+def _nfet(name, size, rows=1):
+    return nmos_tile(name, size["width"], size["length"], size["fingers"], rows=rows, device=size["device"])
+
+
+def _pfet(name, size, rows=1):
+    return pmos_tile(name, size["width"], size["length"], size["fingers"], guard=False, rows=rows,
+                     device=size["device"])
+
+
+def _halves(name, size, nets):
+    """A two-unit-a-side mirror split over two rows, reference left in one and right in the other."""
+    units = size["fingers"] // 4
+    if units * 4 != size["fingers"]:
+        raise ValueError(f"{name}: {size['fingers']} fingers a side do not split into two rows of whole units")
+    return {f"{name}_{index}": (matched.mirror(f"{name}_{index}", size["device"], size["width"], size["length"],
+                                               units, 1, pattern), nets)
+            for index, pattern in enumerate(("RO" * units, "OR" * units))}
+
+
+def _cap(name, size, rows, columns, top):
+    cells.expect(size, "cap_mim_m3_1")
+    if rows * columns != size["units"]:
+        raise ValueError(f"{name}: {rows} x {columns} units do not make {size['units']}")
+    return mim_array(name, rows, columns, ["a" * columns] * rows, size["width"], size["length"], {"a": top}, "VSS")
+
+
+def parts(sizes):
+    """Every tile of the cell and the net of each pin that the channel serves, by tile."""
+    bias, servo, detector = sizes["bias"], sizes["servo"], sizes["detector"]
+    unit_n, unit_p = bias["N"], bias["P"]
+    inputs, outputs = detector["ratio"]
+    good = sizes["good"]
+    tiles = {}
+
+    # BIAS
+    tiles.update(_halves("bmp", unit_p, {"IN": "PB", "OUT": "NB", "S": "VDD18", "B": "VDD18"}))
+    mirror = cells.expect(unit_n, "nfet_01v8_lvt")
+    tiles["bmn"] = (matched.mirror("bmn", mirror["device"], mirror["width"], mirror["length"],
+                                   mirror["fingers"] // 2, sizes["units"]),
+                    {"IN": "NB", "OUT": "VCTRL", "S": "VSS", "B": "VSS"})
+    wide = dict(unit_n, fingers=unit_n["fingers"] * bias["K"])
+    tiles["bmn2"] = (_nfet("bmn2", wide), {"S": "BRS", "D": "PB", "G": "NB", "B": "VSS"})
+    resistor = bias["R"]
+    tiles["chain"] = (chain.triode_chain("chain", resistor["device"], resistor["width"], resistor["length"],
+                                         resistor["count"], resistor["per_row"]),
+                      {"A": "BRS", "G": "BRG", "SUB": "VSS"})
+    feed = cells.expect(bias["FEED"], "pfet_01v8_lvt")
+    tiles["bmf"] = (pseudo_resistor("bmf", feed["width"], feed["length"]), {"A": "VDD18", "B": "BRG"})
+
+    # START-UP
+    tiles["bmsl"] = (_pfet("bmsl", bias["lift"]), {"D": "BY", "G": "PB"})
+    tiles["bmss"] = (_nfet("bmss", bias["sink"]), {"D": "BY", "G": "VSS"})
+    tiles["bcsy"] = (_cap("bcsy", bias["hold"], 1, 1, "BY"), {})
+    tiles["bmsk"] = (_pfet("bmsk", bias["kick"]), {"D": "NB", "G": "BY"})
+    tiles["bmsp"] = (_pfet("bmsp", bias["precharge"]), {"D": "BRG", "G": "BY"})
+
+    # POWER GOOD AND SWITCH
+    for index, (source, sink) in enumerate((("BY", "PGB"), ("PGB", "PG"))):
+        n, p = good["n"], good["p"]
+        gate = inverter(f"mg{index + 1}", n=(n["width"], n["length"], n["fingers"]),
+                        p=(p["width"], p["length"], p["fingers"]), devices=(n["device"], p["device"]))
+        tiles[f"mg{index + 1}"] = (gate, {"IN": source, "OUT": sink, "VCORE": "VDD18", "VSS": "VSS"})
+    tiles["msw"] = (_nfet("msw", sizes["switch"]), {"S": "VSW", "D": "VDD", "G": "PG", "B": "VSS"})
+
+    # HEADER AND REPLICA
+    header = sizes["header"]
+    tiles["mh"] = (_pfet("mh", header, rows=header["rows"]), {"S": "VSW", "D": "VCORE", "G": "VCTRL", "B": "VDD"})
+    tiles["mhr"] = (_pfet("mhr", sizes["replica"]), {"S": "VSW", "D": "RD", "G": "VCTRL", "B": "VDD"})
+    tiles["cc"] = (_cap("cc", sizes["ctrl_cap"], 1, 1, "VCTRL"), {})
+
+    # REPLICA SERVO
+    diode = cells.expect(servo["diode"], "nfet_01v8_lvt")
+    tiles["mrd"] = (matched.mirror("mrd", diode["device"], diode["width"], diode["length"], diode["fingers"] // 2, 1),
+                    {"IN": "RD", "OUT": "PD", "S": "VSS", "B": "VSS"})
+    tiles.update(_halves("mpd", servo["mirror"], {"IN": "PD", "OUT": "VCTRL", "S": "VDD18", "B": "VDD18"}))
+
+    # AMPLITUDE FILTER
+    resistor = cells.expect(sizes["filter"]["resistor"], "pfet_01v8_lvt")
+    tiles["mrp"] = (pseudo_resistor("mrp", resistor["width"], resistor["length"]), {"A": "XOUT", "B": "VF"})
+    tiles["cf"] = (_cap("cf", sizes["filter"]["cap"], 4, 4, "VF"), {})
+
+    # AMPLITUDE DETECTOR
+    tiles["mda"] = (_nfet("mda", detector["sense"]), {"D": "DA", "G": "XOUT"})
+    tiles["mdb"] = (_nfet("mdb", detector["sense"]), {"D": "DB", "G": "VF"})
+    mirror = dict(detector["mirror"])
+    tiles["mdc"] = (_pfet("mdc", dict(mirror, fingers=inputs)), {"D": "DB", "G": "DB"})
+    tiles["mdd"] = (_pfet("mdd", dict(mirror, fingers=outputs)), {"D": "DA", "G": "DB"})
+    source = dict(unit_p, fingers=unit_p["fingers"] * detector["source_units"])
+    tiles["mds"] = (_pfet("mds", source, rows=SOURCE_ROWS), {"S": "VDD18", "D": "DS", "G": "PB", "B": "VDD18"})
+    tiles["mde"] = (_pfet("mde", detector["steer"]), {"S": "DS", "D": "VCTRL", "G": "DA", "B": "VDD18"})
+    return tiles
+
+
+# the single-row tiles whose source is their bulk, tied to their ring in place of a riser
+TIED = {"bmsl": "VDD18", "bmss": "VSS", "bmsk": "VDD18", "bmsp": "VDD18", "mda": "VSS", "mdb": "VSS",
+        "mdc": "VDD18", "mdd": "VDD18"}
+
+# neighbours whose ring sides are level and joined on met1 across the gap; the second needs no riser
+BRIDGES = ((("mh", "B"), ("mhr", "B")), (("bmp_1", "B"), ("bmsk", "B")), (("bmsk", "B"), ("bmsp", "B")),
+           (("mg1", "VSS"), ("mg2", "VSS")), (("mg1", "VCORE"), ("mg2", "VCORE")), (("mg2", "VSS"), ("msw", "B")))
+BRIDGED = {second for _, second in BRIDGES}
+
+# FLOORPLAN
+# Shelves from the channel outwards. The lower band is flipped, so every tile's bulk ring side
+# faces the channel. MIM arrays take the outermost shelf, since no riser may cross a plate.
+LOWER = [["bmn"], ["bmn2", "mrd"], ["mda", "mdb", "mh", "mhr"], ["mg1", "mg2", "msw", "bcsy", "cc"]]
+# Small tiles alternate between the two ends of the mirror rows, to spread their risers.
+UPPER = [["bmf", "mrp", "bmp_0"], ["bmp_1", "bmsk", "bmsp"], ["bmss", "mpd_0"], ["mpd_1"], ["mdd"]]
+BESIDE_MDS = [["mdc"], ["mde", "bmsl"]]
+EXITS = {"bcsy": -1, "cc": 1, "cf": 1}   # side of the array where its top plate leaves
+
+
+# SHELVES
+def _shelf(cell, tiles, keys, x, edge, below, placed):
+    """Place tiles left to right from x with their channel side on edge; returns the shelf's depth and right end."""
+    depth = 0.0
+    for index, key in enumerate(keys):
+        device = tiles[key][0]
+        x0, y0, x1, y1 = device.bbox
+        if index and (key in EXITS or keys[index - 1] in EXITS):
+            x = snap(x + CAP_GAP - TILE_GAP)
+        dy = edge + y0 if below else edge - y0
+        placed[key] = (place(cell, device, x - x0, dy, flip=below), (x, x + x1 - x0))
+        depth = max(depth, y1 - y0)
+        x = snap(x + x1 - x0 + TILE_GAP)
+    return snap(depth), snap(x - TILE_GAP)
+
+
+def _stack(cell, tiles, shelves, x, edge, below, placed):
+    """Place shelves outwards from edge; returns the far edge and the rightmost end."""
+    sign = -1 if below else 1
+    right = x
+    for keys in shelves:
+        depth, end = _shelf(cell, tiles, keys, x, edge, below, placed)
+        gap = CAP_GAP if any(key in EXITS for key in keys) else TILE_GAP
+        edge = snap(edge + sign * (depth + gap))
+        right = max(right, end)
+    return snap(edge - sign * TILE_GAP), right
+
+
+def _tie(cell, source, ring):
+    """Join a source bus to the facing side of its tile's bulk ring on met2; returns the met2 as a pin."""
+    _, sx0, sy0, sx1, sy1 = source
+    _, _, ry0, _, ry1 = ring
+    box = rect(cell, "met2", sx0, min(sy0, ry0), sx1, max(sy1, ry1))
+    _via_strip(cell, sx0, ry0, sx1, ry1)
+    return ("met2",) + box
+
+
+def _plate_box(pins, top_net, x0, x1, height):
+    """The bottom plate of a placed array; its VSS strip lies along the plate's edge away from the top-plate bus."""
+    _, _, sy0, _, sy1 = pins["VSS"]
+    if pins[top_net][2] > sy1:
+        return (x0, sy0, x1, snap(sy0 + height))
+    return (x0, snap(sy1 - height), x1, sy1)
+
+
+def xo_regulator(sizes=None):
+    """Draw the regulator from its sizes (default design.regulator()) and return its cell."""
+    sizes = sizes or design.regulator()
+    tiles = parts(sizes)
+    cell = gdstk.Cell(NAME)
+    placed = {}
+
+    # CHANNEL
+    channel = Channel(cell, NETS)
+    lower_edge = -TILE_GAP
+    upper_edge = snap(channel.top + TILE_GAP)
+
+    # LOWER BAND
+    _shelf(cell, tiles, ["chain"], 0.0, lower_edge, True, placed)
+    chain_x0, chain_x1 = placed["chain"][1]
+    _stack(cell, tiles, LOWER, snap(chain_x1 + TILE_GAP), lower_edge, True, placed)
+
+    # CF OVER THE CHAIN
+    # The chain has no metal above met2 inside its ring, so CF sits over it and costs no area.
+    # Its top edge keeps clear of the risers at the chain's channel side.
+    cf = tiles["cf"][0]
+    cx0, cy0, cx1, cy1 = cf.bbox
+    left = snap(chain_x0 + (chain_x1 - chain_x0 - (cx1 - cx0)) / 2)
+    top = snap(lower_edge - CF_INSET)
+    placed["cf"] = (place(cell, cf, left - cx0, top + cy0, flip=True), (left, snap(left + cx1 - cx0)))
+    chain_box = tiles["chain"][0].bbox
+    if top - (cy1 - cy0) < lower_edge - (chain_box[3] - chain_box[1]):
+        raise ValueError("CF does not fit over the chain")
+
+    # UPPER BAND
+    depth, end = _shelf(cell, tiles, ["mds"], 0.0, upper_edge, False, placed)
+    _stack(cell, tiles, BESIDE_MDS, snap(end + TILE_GAP), upper_edge, False, placed)
+    _stack(cell, tiles, UPPER, 0.0, snap(upper_edge + depth + TILE_GAP), False, placed)
+
+    # MIM PLATES
+    caps = {}
+    for key in EXITS:
+        pins, (x0, x1) = placed[key]
+        box = tiles[key][0].bbox
+        top_net = next(net for net in pins if pins[net][0] == "met4")
+        plate = _plate_box(pins, top_net, x0, x1, snap(box[3] - box[1]))
+        channel.plates.append((plate, "VSS"))
+        caps[key] = (pins[top_net], top_net, plate)
+
+    # TIES
+    ties = {key: _tie(cell, placed[key][0]["S"], placed[key][0]["B"]) for key in TIED}
+
+    # BRIDGES
+    for (first, first_pin), (second, second_pin) in BRIDGES:
+        _, ax0, ay0, ax1, ay1 = placed[first][0][first_pin]
+        _, bx0, by0, bx1, by1 = placed[second][0][second_pin]
+        if (ay0, ay1) != (by0, by1):
+            raise ValueError(f"the ring sides of {first} and {second} are not level")
+        rect(cell, "met1", min(ax1, bx1) - 0.5, ay0, max(ax0, bx0) + 0.5, ay1)
+
+    # CHAIN END
+    # The chain's far end B is VSS, tied to its own ring on met1 so that no riser crosses CF.
+    pins = placed["chain"][0]
+    _, bx0, by0, bx1, by1 = pins["B"]
+    _, _, _, ring_x1, _ = pins["SUB"]
+    rect(cell, "met1", bx0, by0, snap(ring_x1 - 0.1), by1)
+
+    # RISERS
+    channel.via1 = [(x0, y0, x1, y1) for polygon in cell.polygons
+                    if (polygon.layer, polygon.datatype) == LAYERS["via1"]
+                    for (x0, y0), (x1, y1) in [polygon.bounding_box()]]
+    requests = []
+    for key, (_, nets) in tiles.items():
+        pins = placed[key][0]
+        for pin, net in nets.items():
+            if (key, pin) in BRIDGED:
+                continue
+            requests.append((net, pins[pin]))
+        if key in TIED and (key, "B") not in BRIDGED:
+            requests.append((TIED[key], ties[key]))
+    # Narrow pins take their places first, those nearest the channel before the far ones, which
+    # can jog round them. Then come the MIM exits, and the wide pins give way.
+    requests.sort(key=lambda request: request[1][3] - request[1][1])
+    narrow = [request for request in requests if request[1][3] - request[1][1] < 1.0]
+    narrow.sort(key=lambda request: abs(channel.via_y(*request) - channel.tracks[request[0]]))
+    for net, pin in narrow:
+        channel.reserve(net, pin)
+    for net, pin in narrow:
+        channel.riser(net, pin)
+    for key, (bus, top_net, plate) in caps.items():
+        channel.exit(top_net, bus, plate, EXITS[key])
+        channel.plate_riser("VSS", plate)
+    for net, pin in requests[len(narrow):]:
+        channel.riser(net, pin)
+    channel.draw_tracks(design.REGULATOR_PORTS)
+    return cell
