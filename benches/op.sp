@@ -31,15 +31,19 @@ let trip_error_mv = (v(xout) - v(x1.vcore) / 2) * 1000
 print vcore vctrl vf xin xout bp bn trip_error_mv
 
 * CURRENTS
-* The header and its replica reach VDD through the power switch, so its two fingers carry the core current and the replica's.
+* The header, its replica and the BN pull reach VDD through the power switch, so the core
+* current is what its two fingers carry less the other two.
 let i_vdd_na = -i(vdd) * 1e9
 let i_vdd18_na = -i(vdd18) * 1e9
 let i_switch = @m.x1.xrmsw_0.msky130_fd_pr__nfet_01v8[id] + @m.x1.xrmsw_1.msky130_fd_pr__nfet_01v8[id]
 let i_replica = @m.x1.xrmhr_0.msky130_fd_pr__pfet_01v8_lvt[id]
-let i_core_na = (i_switch - i_replica) * 1e9
+let i_pull = @m.x1.xrmnpmref_0.msky130_fd_pr__pfet_01v8_lvt[id] + @m.x1.xrmnpmref_1.msky130_fd_pr__pfet_01v8_lvt[id]
+let i_pull = i_pull + @m.x1.xrmnpmout_0.msky130_fd_pr__pfet_01v8_lvt[id] + @m.x1.xrmnpmout_1.msky130_fd_pr__pfet_01v8_lvt[id]
+let i_core_na = (i_switch - i_replica - i_pull) * 1e9
+let i_pull_na = i_pull * 1e9
 let i_replica_na = i_replica * 1e9
 let i_bias_na = (@m.x1.xrbmn1_0.msky130_fd_pr__nfet_01v8_lvt[id] + @m.x1.xrbmn1_1.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e9
-print i_vdd_na i_vdd18_na i_core_na i_replica_na i_bias_na
+print i_vdd_na i_vdd18_na i_core_na i_replica_na i_pull_na i_bias_na
 
 * BULK LOOP GAIN
 * Every finger of a device sits at the same bias, so one finger's figures times the count

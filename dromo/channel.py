@@ -7,6 +7,7 @@ from .tech import RULES, snap
 # TRACKS AND RISERS
 TRACK = 0.4         # met2 track height, a via2 landing with its enclosure
 TRACK_PITCH = 0.75
+EXIT_STEPS = 800    # 40 um of search beside an array
 PAD = 0.165         # half a via2 landing on met3
 SPACE = RULES["m3.2"]
 JOG = 4.0           # how far a riser may run sideways on met3 from its pin
@@ -129,7 +130,7 @@ class Channel:
         x0, _, x1, _ = plate
         y = snap((by0 + by1) / 2)
         start = x1 + PLATE_CLEAR + PAD if side > 0 else x0 - PLATE_CLEAR - PAD
-        for step in range(200):
+        for step in range(EXIT_STEPS):
             x = snap(start + side * step * 0.05)
             if self.clear(self.vertical(net, x, y), net):
                 break

@@ -53,12 +53,14 @@ SERVO = {
     "mirror": BIAS_P,
 }
 CTRL_CAP = {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 1}
-# VDD reaches the header and the replica through a standard-threshold nFET that the VDD18
-# power-good turns on; with VDD18 absent its gate is at 0 and it leaks 3 pA/um at ff_hot.
+# VDD reaches the header, the replica and the BN pull through a standard-threshold nFET that
+# the VDD18 power-good turns on; with VDD18 absent its gate is at 0 and it leaks 3 pA/um at ff_hot.
 SWITCH = {"device": "nfet_01v8", "width": 5.0, "length": 0.5, "fingers": 2}
 GOOD = {
     "n": {"device": "nfet_01v8", "width": 0.42, "length": 4.0, "fingers": 1},
     "p": {"device": "pfet_01v8", "width": 0.42, "length": 4.0, "fingers": 1},
+    "charge": {"device": "pfet_01v8_lvt", "width": 0.42, "length": 20.0, "fingers": 1},
+    "delay": {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 8},
 }
 DETECTOR = {
     "sense": {"device": "nfet_01v8_lvt", "width": 10.0, "length": 1.0, "fingers": 1},
@@ -66,17 +68,21 @@ DETECTOR = {
     "ratio": (2, 5),   # the mirror's input and output fingers; the loop holds mean I(XOUT side) at 2.5 times the DC side
     "steer": {"device": "pfet_01v8_lvt", "width": 0.42, "length": 20.0, "fingers": 1},
     "source_units": 5,   # units of BIAS_P that the detector can steer into VCTRL
+    "source_rows": 5,
 }
 FILTER = {
     "resistor": {"device": "pfet_01v8_lvt", "width": 0.42, "length": 1.0},
     "cap": {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 16},
 }
-REGULATOR_PORTS = ("VDD", "VDD18", "VSS", "VCORE", "XOUT", "VCTRL", "VF", "NB", "PB", "PG")
+# BN is pulled toward VDD by about one bias unit, mirrored onto the switched VDD.
+BN_PULL = {"device": "pfet_01v8_lvt", "width": 10.0, "length": 2.0, "fingers": 2}
+REGULATOR_PORTS = ("VDD", "VDD18", "VSS", "VCORE", "XOUT", "BN", "VCTRL", "VF", "NB", "PB", "PG")
 
 
 def regulator():
     return {"bias": bias(), "header": HEADER, "replica": REPLICA, "units": REFERENCE_UNITS, "servo": SERVO,
-            "ctrl_cap": CTRL_CAP, "switch": SWITCH, "good": GOOD, "detector": DETECTOR, "filter": FILTER}
+            "ctrl_cap": CTRL_CAP, "switch": SWITCH, "good": GOOD, "detector": DETECTOR, "filter": FILTER,
+            "bn_pull": BN_PULL}
 
 
 # BULK NETWORK OF XO_TOP
@@ -92,8 +98,6 @@ BALANCE = {
     "half": {"device": "pfet_01v8_lvt", "width": 2.0, "length": 20.0, "fingers": 1},
     "comp": {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 4},
 }
-# BN is pulled toward VDD by about one bias unit, mirrored onto the 0.3 V rail.
-BN_PULL = {"device": "pfet_01v8_lvt", "width": 10.0, "length": 2.0, "fingers": 2}
 CIN = {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 15}
 COUT = {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 39}
 TOP_PORTS = ("XIN", "XOUT", "VDD", "VDD18", "VSS")

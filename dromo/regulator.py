@@ -2,7 +2,7 @@
 
 from . import design
 from .netlist import Subckt
-from .schematics import add_chain, add_mim, add_mos, diffusion
+from .schematics import add_chain, add_mim, add_mos, diffusion, mirror
 from .tech import DEVICES as DEVICE
 
 
@@ -63,14 +63,29 @@ def xo_regulator(sizes=None):
     subckt.merge(bias(sizes["bias"]), "B", {"VDD18": "VDD18", "VSS": "VSS", "NB": "NB", "PB": "PB"})
     unit_n, unit_p = sizes["bias"]["N"], sizes["bias"]["P"]
 
-    # POWER SWITCH
-    # PG follows the bias's start-up node, so the header sees VDD only once the bias runs.
+    # POWER-GOOD AND SWITCH
+    # Once the bias runs, a quarter of a bias unit charges PGD, so PG rises some milliseconds
+    # later, after VDD18 has ramped, and the header sees VDD only then.
     good = sizes["good"]
     add_mos(subckt, "MGN1", good["n"], "PGB", "BY", "VSS", "VSS")
     add_mos(subckt, "MGP1", good["p"], "PGB", "BY", "VDD18", "VDD18")
-    add_mos(subckt, "MGN2", good["n"], "PG", "PGB", "VSS", "VSS")
-    add_mos(subckt, "MGP2", good["p"], "PG", "PGB", "VDD18", "VDD18")
+    add_mos(subckt, "MGC", good["charge"], "PGD", "PB", "VDD18", "VDD18")
+    add_mos(subckt, "MGR", good["n"], "PGD", "PGB", "VSS", "VSS")
+    add_mim(subckt, "CG", good["delay"], "PGD", "VSS")
+    add_mos(subckt, "MGN2", good["n"], "PGN", "PGD", "VSS", "VSS")
+    add_mos(subckt, "MGP2", good["p"], "PGN", "PGD", "VDD18", "VDD18")
+    add_mos(subckt, "MGN3", good["n"], "PG", "PGN", "VSS", "VSS")
+    add_mos(subckt, "MGP3", good["p"], "PG", "PGN", "VDD18", "VDD18")
     add_mos(subckt, "MSW", sizes["switch"], "VDD", "PG", "VSW", "VSS")
+
+    # BN PULL
+    # About one bias unit pulls BN toward the switched VDD. Behind the switch it cannot draw
+    # from VDD while the bias's start-up kicks NB high, before PG.
+    add_mos(subckt, "MNS", unit_n, "BND", "NB", "VSS", "VSS")
+    # A matched row whose end dummies sit on VSW with their gates on the well.
+    pull = sizes["bn_pull"]
+    subckt.merge(mirror("bn_pull", pull, pull["fingers"] // 2, 1), "MNP",
+                 {"IN": "BND", "OUT": "BN", "S": "VSW", "B": "VDD"})
 
     # HEADER AND REPLICA
     add_mos(subckt, "MH", sizes["header"], "VCORE", "VCTRL", "VSW", "VDD")
@@ -100,6 +115,7 @@ def xo_regulator(sizes=None):
     add_mos(subckt, "MDB", detector["sense"], "DB", "VF", "VSS", "VSS")
     add_mos(subckt, "MDC", dict(detector["mirror"], fingers=inputs), "DB", "DB", "VDD18", "VDD18")
     add_mos(subckt, "MDD", dict(detector["mirror"], fingers=outputs), "DA", "DB", "VDD18", "VDD18")
-    add_mos(subckt, "MDS", units(unit_p, detector["source_units"]), "DS", "PB", "VDD18", "VDD18")
+    add_mos(subckt, "MDS", dict(units(unit_p, detector["source_units"]), rows=detector["source_rows"]), "DS", "PB",
+            "VDD18", "VDD18")
     add_mos(subckt, "MDE", detector["steer"], "VCTRL", "DA", "DS", "VDD18")
     return subckt

@@ -16,11 +16,10 @@ NAME = "xo_regulator"
 TILE_GAP = 1.5      # between tiles, and from a band to the channel
 CAP_GAP = 2.5       # beside a MIM array, room for its exit riser
 CF_INSET = 4.0      # CF's plate below the chain's edge at the channel
-SOURCE_ROWS = 5     # MDS in rows of four fingers, as wide as the chain
 
 # CHANNEL
 # Nets from the lower band take the low tracks, so that few risers cross the channel.
-NETS = ("VSS", "BRS", "BRG", "VF", "XOUT", "RD", "VSW", "VDD", "VCORE", "PG", "PGB", "BY", "NB",
+NETS = ("VSS", "BRS", "BRG", "VF", "XOUT", "RD", "BN", "BND", "VSW", "VDD", "VCORE", "PG", "PGB", "PGD", "PGN", "BY", "NB",
         "VCTRL", "PD", "PB", "DS", "DA", "DB", "VDD18")
 
 
@@ -82,12 +81,21 @@ def parts(sizes):
     tiles["bmsp"] = (_pfet("bmsp", bias["precharge"]), {"D": "BRG", "G": "BY"})
 
     # POWER GOOD AND SWITCH
-    for index, (source, sink) in enumerate((("BY", "PGB"), ("PGB", "PG"))):
+    tiles["mgc"] = (_pfet("mgc", good["charge"]), {"D": "PGD", "G": "PB"})
+    tiles["mgr"] = (_nfet("mgr", good["n"]), {"D": "PGD", "G": "PGB"})
+    tiles["cg"] = (_cap("cg", good["delay"], 2, 4, "PGD"), {})
+    for index, (source, sink) in enumerate((("BY", "PGB"), ("PGD", "PGN"), ("PGN", "PG"))):
         n, p = good["n"], good["p"]
         gate = inverter(f"mg{index + 1}", n=(n["width"], n["length"], n["fingers"]),
                         p=(p["width"], p["length"], p["fingers"]), devices=(n["device"], p["device"]))
         tiles[f"mg{index + 1}"] = (gate, {"IN": source, "OUT": sink, "VCORE": "VDD18", "VSS": "VSS"})
     tiles["msw"] = (_nfet("msw", sizes["switch"]), {"S": "VSW", "D": "VDD", "G": "PG", "B": "VSS"})
+
+    # BN PULL
+    tiles["mns"] = (_nfet("mns", unit_n), {"S": "VSS", "D": "BND", "G": "NB", "B": "VSS"})
+    pull = cells.expect(sizes["bn_pull"], "pfet_01v8_lvt")
+    tiles["mnp"] = (matched.mirror("mnp", pull["device"], pull["width"], pull["length"], pull["fingers"] // 2, 1),
+                    {"IN": "BND", "OUT": "BN", "S": "VSW", "B": "VDD"})
 
     # HEADER AND REPLICA
     header = sizes["header"]
@@ -113,28 +121,31 @@ def parts(sizes):
     tiles["mdc"] = (_pfet("mdc", dict(mirror, fingers=inputs)), {"D": "DB", "G": "DB"})
     tiles["mdd"] = (_pfet("mdd", dict(mirror, fingers=outputs)), {"D": "DA", "G": "DB"})
     source = dict(unit_p, fingers=unit_p["fingers"] * detector["source_units"])
-    tiles["mds"] = (_pfet("mds", source, rows=SOURCE_ROWS), {"S": "VDD18", "D": "DS", "G": "PB", "B": "VDD18"})
+    tiles["mds"] = (_pfet("mds", source, rows=detector["source_rows"]),
+                    {"S": "VDD18", "D": "DS", "G": "PB", "B": "VDD18"})
     tiles["mde"] = (_pfet("mde", detector["steer"]), {"S": "DS", "D": "VCTRL", "G": "DA", "B": "VDD18"})
     return tiles
 
 
 # the single-row tiles whose source is their bulk, tied to their ring in place of a riser
 TIED = {"bmsl": "VDD18", "bmss": "VSS", "bmsk": "VDD18", "bmsp": "VDD18", "mda": "VSS", "mdb": "VSS",
-        "mdc": "VDD18", "mdd": "VDD18"}
+        "mdc": "VDD18", "mdd": "VDD18", "mgc": "VDD18", "mgr": "VSS"}
 
 # neighbours whose ring sides are level and joined on met1 across the gap; the second needs no riser
 BRIDGES = ((("mh", "B"), ("mhr", "B")), (("bmp_1", "B"), ("bmsk", "B")), (("bmsk", "B"), ("bmsp", "B")),
-           (("mg1", "VSS"), ("mg2", "VSS")), (("mg1", "VCORE"), ("mg2", "VCORE")), (("mg2", "VSS"), ("msw", "B")))
+           (("mg1", "VSS"), ("mg2", "VSS")), (("mg1", "VCORE"), ("mg2", "VCORE")), (("mg2", "VSS"), ("mg3", "VSS")),
+           (("mg2", "VCORE"), ("mg3", "VCORE")), (("mg3", "VSS"), ("msw", "B")))
 BRIDGED = {second for _, second in BRIDGES}
 
 # FLOORPLAN
 # Shelves from the channel outwards. The lower band is flipped, so every tile's bulk ring side
 # faces the channel. MIM arrays take the outermost shelf, since no riser may cross a plate.
-LOWER = [["bmn"], ["bmn2", "mrd"], ["mda", "mdb", "mh", "mhr"], ["mg1", "mg2", "msw", "bcsy", "cc"]]
+LOWER = [["bmn"], ["bmn2", "mrd", "mns"], ["mda", "mdb", "mh", "mhr", "mgc", "mgr"],
+         ["mg1", "mg2", "mg3", "msw", "mnp", "bcsy", "cc"]]
 # Small tiles alternate between the two ends of the mirror rows, to spread their risers.
-UPPER = [["bmf", "mrp", "bmp_0"], ["bmp_1", "bmsk", "bmsp"], ["bmss", "mpd_0"], ["mpd_1"], ["mdd"]]
+UPPER = [["bmf", "mrp", "bmp_0"], ["bmp_1", "bmsk", "bmsp"], ["bmss", "mpd_0"], ["mpd_1"], ["mdd", "cg"]]
 BESIDE_MDS = [["mdc"], ["mde", "bmsl"]]
-EXITS = {"bcsy": -1, "cc": 1, "cf": 1}   # side of the array where its top plate leaves
+EXITS = {"bcsy": -1, "cc": 1, "cg": 1, "cf": 1}   # side of the array where its top plate leaves
 
 
 # SHELVES

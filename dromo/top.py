@@ -6,7 +6,7 @@ from .schematics import add_mim, add_mos
 
 
 def balance_servo(subckt, sizes=None):
-    """The servo that holds XOUT's mean at VCORE/2 by moving BP, and the pull on BN.
+    """The servo that holds XOUT's mean at VCORE/2 by moving BP.
 
     VH is VCORE/2 from two equal pFET diodes in series, each in its own well tied to its
     source, so both carry the same current at the same gate drive. XOUT is sensed at the
@@ -15,7 +15,7 @@ def balance_servo(subckt, sizes=None):
     make the servo an integrator whose output swings from VSS to VDD18.
     """
     sizes = sizes or design.BALANCE
-    unit_n, unit_p = design.BIAS_N, design.BIAS_P
+    unit_p = design.BIAS_P
 
     # VCORE / 2
     add_mos(subckt, "MVH1", sizes["half"], "VH", "VH", "VCORE", "VCORE")
@@ -33,10 +33,6 @@ def balance_servo(subckt, sizes=None):
     add_mos(subckt, "MBO", regulator.units(unit_p, sizes["out_units"]), "BP", "PB", "VDD18", "VDD18")
     add_mim(subckt, "CBC", sizes["comp"], "BP", "BLB")
 
-    # BN PULL
-    add_mos(subckt, "MNS", unit_n, "BND", "NB", "VSS", "VSS")
-    add_mos(subckt, "MND", design.BN_PULL, "BND", "BND", "VDD", "VDD")
-    add_mos(subckt, "MNO", design.BN_PULL, "BN", "BND", "VDD", "VDD")
 
 
 def xo_top():

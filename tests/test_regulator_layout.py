@@ -3,7 +3,7 @@ import copy
 import gdstk
 import pytest
 
-from dromo import build, design, regulator_layout
+from dromo import build, design, regulator, regulator_layout
 from dromo.tech import LAYERS
 from dromo.tiles import nmos_tile, pmos_tile
 
@@ -35,11 +35,12 @@ def test_every_port_is_labelled_on_metal(cell):
 
 
 def test_standard_threshold_gates_carry_no_lvtn(cell):
-    # BMSS, BMSK, BMSP, the two inverters and the switch's two fingers
     lvt = gdstk.boolean(shapes(cell, "lvtn"), [], "or")
     gates = gdstk.boolean(shapes(cell, "poly"), shapes(cell, "diff"), "and")
     standard = gdstk.boolean(gates, lvt, "not")
-    assert len(standard) == 9
+    expected = [instance for instance in regulator.xo_regulator().instances
+                if instance.device in ("nfet_01v8", "pfet_01v8")]
+    assert len(standard) == len(expected) == 12
 
 
 def test_tiles_draw_lvtn_by_device():
