@@ -86,11 +86,9 @@ today, and the matching row stands in ``signoff/pending``.
    * - 10
      - At ff_hot the full-on cell overshoots the C0-limited optimum.
      - medium
-     - The study finds rneg_ratio 5 at ff_hot only near VCORE 0.2 V (about 400 to 800 nA) with BN
-       pulled from VDD, and from 0.15 to 0.3 V with BN at VSS, so the header must cap the start-up
-       current there.
-     - ``python -m study.tables``, tables Balance servo and Start-up point; the regulator and zin
-       bench are not built yet
+     - The header's replica servo caps the start-up current at ff_hot. The schematic of xo_top
+       draws 319 nA at VCORE 0.148 V there, with rneg_ratio 7.10.
+     - ``benches/zin.sp`` in ``signoff run`` on the xo_top schematic at ff_hot; ``benches/op.sp``
    * - 11
      - The device table understated pfet_01v8_lvt at ff_hot.
      - low
@@ -130,8 +128,9 @@ today, and the matching row stands in ``signoff/pending``.
      - Width was said not to close the ss_cold gap.
      - high
      - Confirmed. ss_cold is bounded by capacitance, and width trades ss_cold against ff_hot (4.65
-       to 5.96 at ss_cold and 6.46 to 4.02 at ff_hot from 2000 to 2600 um at L 1.0).
-     - ``python -m study.tables``, table Widths and lengths
+       to 5.96 at ss_cold and 6.46 to 4.02 at ff_hot from 2000 to 2600 um at L 1.0). On the xo_top
+       schematic the chosen 2200/1.25 core gives 5.16 at ss_cold, 12.4 at tt and 7.10 at ff_hot.
+     - ``python -m study.tables``, table Widths and lengths; ``benches/zin.sp`` in ``signoff run`` on the xo_top schematic
    * - 17
      - VCTRL as an unknown gives the Jacobian a duplicate column.
      - high
@@ -160,12 +159,11 @@ today, and the matching row stands in ``signoff/pending``.
    * - 22
      - The start-up current has no bias that holds its window.
      - high
-     - The study gives the window: at least 151 nA of header saturation current at ss_cold, which
-       the header's width sets, and 400 to 800 nA at ff_hot with BN from VDD, which the bias sets
-       through the header's replica (case 40). The beta-multiplier on VDD18 gives 0.685, 0.880 and
-       1.130 nA a branch at ss_cold, tt and ff_hot. The header and its replica are not built yet.
-     - ``python -m study.tables``, table Start-up point; ``python -m study.bias``;
-       ``tests/test_bias.py``
+     - The header mirrors the bias through a replica and a current-mode servo on VDD18 (case 40).
+       Where the replica cannot carry its share, at ss_cold, VCTRL falls to 31 mV and the header is
+       fully on with a 3.6 mV drop. The start-up current is 30.6 nA at ss_cold, 181 nA at tt and 319 nA
+       at ff_hot.
+     - ``benches/zin.sp`` in ``signoff run`` on the xo_top schematic at every corner; ``benches/op.sp``; ``tests/test_bias.py``
    * - 23
      - With fixed bulks the tt steady current and the swing collide.
      - high
@@ -176,22 +174,27 @@ today, and the matching row stands in ``signoff/pending``.
      - With fixed bulks the throttled core has no gain at ff_hot.
      - high
      - Reproduced: XOUT within 28 mV of VCORE at 0.15 V, gm/gds 1.49, rneg_ratio 0.61. With the
-       servo rneg_ratio is 6.29 there.
-     - ``python -m study.tables``, tables Fixed bulk levels and Balance servo
+       servo rneg_ratio is 6.29 there. The balance servo of xo_top holds XOUT within 0.4 mV of VCORE/2
+       at the start-up point of every corner, with BP from 0.05 V at ss_cold to 1.45 V at ff_hot.
+     - ``python -m study.tables``, tables Fixed bulk levels and Balance servo; ``benches/op.sp``
+       (trip_error_mv); ``benches/zin.sp`` in ``signoff run`` on the xo_top schematic at ff_hot
    * - 25
      - Gate-drain overlap bridges XIN and XOUT like C0, so counting it to ground overstated
        ss_cold.
      - high
      - The sizing code takes the cell's full admittance matrix. The bridging capacitance is 0.88 to
-       1.28 pF at the start-up points.
+       1.28 pF at the start-up points. The zin bench prints the pin capacitances and the bridging
+       capacitance of xo_top, 2.6 to 3.0 pF with C0, and the header drop at ss_cold is 3.6 mV.
      - ``tests/test_sizing.py`` (an .ac stand-in with and without the bridging capacitor); ``python
-       -m study.tables``
+       -m study.tables``; ``tests/test_zin.py`` (the bench against the Pierce form at ss_cold)
    * - 26
      - The beta-multiplier cannot run from 0.3 V.
      - high
-     - The bias runs from VDD18, on the schematic (``xo_bias`` in ``dromo/regulator.py``). It
-       starts from a VDD18 ramp at every corner within 3.5 ms.
-     - ``tests/test_bias.py``; ``python -m study.bias``
+     - The bias runs from VDD18 and is part of xo_regulator, laid out and signed off. It starts from a
+       VDD18 ramp at every corner within 3.5 ms. The servo on VDD18 draws the regulator's VDD18
+       current to 7.6, 11.8 and 17.6 nA at the start-up point (ss_cold, tt, ff_hot).
+     - ``tests/test_bias.py``; ``python -m study.bias``; ``benches/op.sp``; ``signoff run`` drc,
+       lvs and pex on xo_regulator
    * - 27
      - VDD18 noise reaches the bias through the resistor's gate.
      - medium
@@ -214,14 +217,18 @@ today, and the matching row stands in ``signoff/pending``.
    * - 30
      - Without VDD18 the core has no safe state.
      - high
-     - Confirmed on our sizes: 359 nA at tt and 13.5 uA at ff_hot with BP at VDD, so the header must
-       be held off until VDD18 is good.
-     - ``python -m study.tables``, table Without VDD18; the power-up bench is not built yet
+     - The header, its replica and the BN pull reach VDD through an nfet_01v8 switch whose gate is
+       the VDD18 power-good, so with VDD18 absent they are off. The power-good rises 7.5 ms (ff_hot) to
+       9.2 ms (tt) after the bias starts. I(VDD) is 0.04 nA at ff_hot with VDD18 at 0 and while it
+       ramps over 32 cycles. The release follows the bias and a fixed delay, not BP's settling (case 47).
+     - ``benches/powerup.sp`` in ``signoff run`` on the xo_top schematic at tt and ff_hot
    * - 31
      - The servo's own offset lands on the trip point.
      - medium
-     - The servo's pair is sized for 5 mV at 3 sigma.
-     - not built yet
+     - The servo's pair is 4 fingers of pfet_01v8 5/7 um a side (140 um2) over a load of the same
+       area. Its offset was not sampled on its own. The 40 samples of the zin bench include it, and
+       the op bench at tt reads XOUT within 0.04 mV of VCORE/2 without mismatch.
+     - not built yet (a mismatch run of the op bench's trip_error_mv)
    * - 32
      - Found in the sizing tests. On the schematic at the tt start-up point equation (1) gives 51
        uS where the .ac gives 19.8 uS, outside 0.7x to 1.4x.
@@ -247,8 +254,10 @@ today, and the matching row stands in ``signoff/pending``.
        is 0.9 ms and a 4 pF filter built from it 0.3 ms, faster than the bulk pulls. The slow loops
        cannot stay a factor of 10 apart at ff_hot.
      - high
-     - None yet. The regulator's filter needs a resistor that stays above about 1e11 ohm at ff_hot.
-     - ``python -m study.tables``, table Slow loops; the regulator is not built yet
+     - None yet. The regulator's filter is an lvt pseudo-resistor into 16 MIM units (about 4 pF), so
+       at ff_hot its lag is the 0.3 ms that the study found. A resistor that stays above about 1e11
+       ohm at ff_hot is not chosen yet.
+     - ``python -m study.tables``, table Slow loops; the steady bench is not built yet
    * - 36
      - Found in the study. At ss_cold with BN at full forward bias the servo reaches VSS below
        VCORE 0.25 V, and XOUT sits up to 17 mV under VCORE/2 at 0.12 V.
@@ -286,8 +295,10 @@ today, and the matching row stands in ``signoff/pending``.
        current at full drive, set by its width, so only ff_hot constrains the bias.
      - medium
      - doc/study.md is corrected. The bias must hold 400 to 800 nA at ff_hot through the header's
-       ratio, and its spread over the corners is free.
-     - ``doc/regulator.md``; the header is not built yet
+       ratio, and its spread over the corners is free. As built, the replica carries 2.66 nA at ff_hot
+       against 4.35 nA of reference, because the servo's mirrors sit at unequal drain voltages, and the
+       core takes 319 nA there with rneg_ratio 7.10.
+     - ``doc/regulator.md``; ``benches/op.sp``; ``benches/zin.sp`` in ``signoff run`` on the xo_top schematic
    * - 41
      - Found while the bias was designed. An lvt pFET mirror of 2/4 um carries a nanoampere at
        ff_hot in its leakage, with a few tens of millivolts of gate drive, and the branch current
@@ -308,9 +319,10 @@ today, and the matching row stands in ``signoff/pending``.
        5 mV, and at that width it leaks 16 uA at ff_hot with its gate at VDD. With VDD18 absent no
        gate level can hold vdd18_absent_current (30 nA).
      - high
-     - None yet. A footer, an nfet_01v8 between the core's sources and VSS on the VDD18
-       power-good, leaks 3.2 pA/um at ff_hot with its gate at 0 and is proposed.
-     - ``python -m study.header``; the power-up bench is not built yet
+     - The switch sits on the supply side instead, an nfet_01v8 between VDD and the header's source
+       whose gate is the power-good, so xo_core keeps its sources on its substrate taps. It leaks
+       3.2 pA/um at ff_hot with its gate at 0, and the row reads 0.04 nA at ff_hot.
+     - ``benches/powerup.sp`` in ``signoff run`` on the xo_top schematic
    * - 44
      - Found in the chain's resistance check. At ff_hot about 80 pA leaks from the chain into the
        substrate with the chain at 0.2 V, 8 % of a branch, so the current at its two ends differs.
@@ -325,3 +337,52 @@ today, and the matching row stands in ``signoff/pending``.
      - None yet. A tap strip in every other gap between row pairs would save about 9 % of its
        height.
      - ``signoff run`` (chain_bias.area_um2)
+   * - 46
+     - Found in a mismatch run of the zin bench at ss_cold. The 40 samples give rneg_ratio from 4.63
+       to 5.74, and 12 are below 5. The row samples tt only, where the least is 11.2.
+     - medium
+     - None yet. ss_cold has 3 % of margin at nominal, and its spread comes mostly from MN's
+       and MP's threshold mismatch through the trip point.
+     - ``signoff sim signoff/xo32k.toml zin --schematic --corner ss_cold`` (outside CI)
+   * - 47
+     - Found while the power-good was built. It releases the header a fixed delay after the bias
+       starts (7.5 to 9.2 ms), not once BP has settled, and a VDD18 ramp longer than about 7 ms would
+       see the header turn on during the ramp.
+     - medium
+     - None yet. A release from the balance servo's own state is not built.
+     - ``benches/powerup.sp`` (a 32-cycle ramp); not built yet for longer ramps
+   * - 48
+     - Found while the balance servo was built. Its crossover is set by a 2 nA tail and a 1 pF
+       Miller capacitor, so it is far faster than the milliseconds that finding 29's window asks.
+     - medium
+     - None yet. It holds the start-up point, which is all the op and zin benches need.
+     - not built yet (the steady bench and loop_damping)
+   * - 49
+     - Found in xo_regulator's sign-off. The cell is 26,213 um2, against about 9,000 um2 that the area
+       table gives the regulator's filter, the bias resistor and a share of the other devices.
+     - low
+     - None yet. The long 0.42/20 um mirrors lie in single rows, and only CF sits over the chain.
+       Folding the mirrors and placing CC, CG and the start-up capacitor over the chain would recover
+       part of it. The area stretch row is further at risk.
+     - ``signoff run`` (xo_regulator.area_um2)
+   * - 50
+     - Found in the power-up bench. While VDD18 ramps, the bias's start-up kick holds NB high, and a
+       BN pull mirrored from NB onto VDD drew 2.7 uA from VDD at ff_hot.
+     - high
+     - Fixed. The BN pull sits behind the power switch, in xo_regulator.
+     - ``benches/powerup.sp`` at ff_hot
+   * - 51
+     - Found in the layout's LVS and the helper's read of it. The schematic writes mirrors finger by
+       finger without the dummies that the layout draws in its matched rows, so the junction areas
+       that the schematic simulates differ a little from the drawn ones.
+     - low
+     - The detector's source and the BN pull now follow the drawn rows. The other mirrors keep
+       the difference, which LVS does not see and which is far below the corner spread.
+     - ``signoff run`` lvs on xo_regulator
+   * - 52
+     - Found in the op bench. The bound of the bulk loop's gain, with C1 and C2 taken as ideal
+       couplers, is 2.96 at the tt start-up point and 1.44 at ss_cold.
+     - low
+     - None. The loop's gain proper is this times each capacitor's coupling against its bulk's own
+       capacitance, which the op bench does not read. Finding 12's settling test covers the loop.
+     - ``benches/op.sp`` (loop_gain_bound); ``tests/test_settle.py``

@@ -5,12 +5,14 @@ finger width and length, fingers or units, a pattern string) and draws from the 
 `dromo/tech.py`. Each primitive is also a cell of its own in `signoff/xo32k.toml`, at the size that
 a block uses, with a schematic from `dromo/schematics.py` written through the netlist writer.
 xo_core takes MN, Rf and C1, C2 from the same functions in `dromo/cells.py`, so the cell that is
-signed off alone is the one placed in the core.
+signed off alone is the one placed in the core. The transistor tiles (`tiles.nmos_tile`,
+`tiles.pmos_tile`) and `primitives.inverter` take the kit device as well, and draw lvtn only for
+the lvt devices, so the regulator's standard-threshold switches come from the same code.
 
 | Primitive | Generator | Cell | Size | Ports | Used by |
 |---|---|---|---|---|---|
-| Interdigitated pair with dummies | `matched.pair` | pair_servo | pfet_01v8_lvt 5/7 um, 2 units (4 fingers) a side, ABBA | DA, DB, GA, GB, S, B | balance servo input pair (regulator) |
-| Current mirror with end dummies | `matched.mirror` | mirror_bias_n | nfet_01v8_lvt 2/4 um, 1 unit to 4, OOROO | IN, OUT, S, B | bias (regulator) |
+| Interdigitated pair with dummies | `matched.pair` | pair_servo | pfet_01v8_lvt 5/7 um, 2 units (4 fingers) a side, ABBA | DA, DB, GA, GB, S, B | the balance servo's input pair (xo_top), there as pfet_01v8 |
+| Current mirror with end dummies | `matched.mirror` | mirror_bias_n | nfet_01v8_lvt 2/4 um, 1 unit to 4, OOROO | IN, OUT, S, B | the bias's diode and the sink on VCTRL (xo_regulator) |
 | | | mirror_bias_p | pfet_01v8_lvt 0.42/20 um, 2 units to 2, ORRO | IN, OUT, S, B | the bias's mirror on VDD18 (regulator) |
 | Deep n-well NMOS tile | `tiles.nmos_dnw_tile` | dnw_mn | MN, 220 fingers of 10/1.25 um in 4 rows | D, G, S, B, NW, SUB | xo_core |
 | N-well and p-tap guard rings | `guard.guard_rings` | guard_nfet | MFN's nFET (2 x 4.2/0.5 um) in its bulk ring, an nwell guard ring and a p-tap ring | D, G, S, SUB, NWG | domain separation in the squarer |
@@ -19,13 +21,15 @@ signed off alone is the one placed in the core.
 | Pseudo-resistor | `primitives.pseudo_resistor` | pseudo_rf | two pfet_01v8_lvt 0.42/1.0 um | A, B, MID | Rf in xo_core |
 | Triode chain | `chain.triode_chain` | chain_bias | 300 nfet_01v8_lvt of 0.42/20 um in series, 4 a row | A, B, G, SUB | the bias resistor (regulator) |
 
-The squarer is not designed yet, and of the regulator only the bias is (doc/regulator.md). So
-the sizes of pair_servo, mirror_bias_n and guard_nfet are those that the plan and the study point
-to today. The pair has 140 um2 of gate a device, which is the area that the plan gives for a
-3-sigma servo offset of 5 mV. mirror_bias_n is one unit of the bias's diode side mirrored into four,
-as the regulator's NB mirrors will be. mirror_bias_p and chain_bias are the bias's own pFET mirror
-and resistor. mim_load holds COUT's tt value from the study (10.87 pF). CIN (3.62 pF) takes about
-15 units of the same array and is not listed separately.
+The squarer is not designed yet. The regulator is (doc/regulator.md), and it draws its rows
+from these generators, with standard-threshold devices where its schematic has them. The pair
+has 140 um2 of gate a device, which is the area that the plan gives for a 3-sigma servo offset
+of 5 mV. The balance servo on the xo_top schematic uses pfet_01v8 at this size, because an lvt
+pair sits in triode at ff_hot, while pair_servo stays lvt because matched rows draw lvt devices
+only so far. mirror_bias_n is one unit of the bias's diode side mirrored into four, as the
+regulator's sink on VCTRL is. mirror_bias_p and chain_bias are the bias's own pFET mirror and
+resistor. mim_load holds COUT's tt value from the study (10.87 pF, 44 units). The xo_top
+schematic takes 39 units for COUT and 15 for CIN, and neither is listed separately.
 
 ## Matched rows
 

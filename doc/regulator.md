@@ -1,26 +1,124 @@
 # Amplitude regulator
 
-The regulator is being built part by part. Its bias is designed and characterised on the
-schematic (`dromo/regulator.py`, `xo_bias`), and its resistor is a signed-off cell (chain_bias).
-The header, its replica servo, the amplitude detector and filter, the balance servo and the bulk
-pulls are not built yet, so xo_top does not exist and every start-up row stays pending.
+The regulator sets the core's start-up current and is to throttle it once the crystal swings.
+A pfet_01v8_lvt header between VDD and VCORE takes its gate, VCTRL, from a servo on VDD18 that
+makes a one-finger replica of the header carry four units of the bias current. The header
+then passes its width ratio, 144, times that whenever the core can take it. Where no VCTRL can
+make the replica carry its share, as at ss_cold, the servo drives VCTRL to the ground and the
+header is fully on. The bias is a beta-multiplier on VDD18 (section Bias below), so the cell
+needs VDD18, and a power switch keeps VDD off the header until VDD18 is good.
 
-## What the bias must deliver
+`dromo/regulator.py` writes the schematic (`xo_regulator`) and `dromo/regulator_layout.py`
+draws it. The cell is clean in DRC, LVS and extraction in `signoff run`, and our rules check
+passes on it.
 
-With a replica servo the header passes a fixed multiple of the bias current whenever the core
-can take it, and it is fully on whenever the core cannot. That splits the start-up window of
-doc/study.md into two separate demands.
+| Port | Function |
+|---|---|
+| VDD, VSS | 0.3 V rail and ground |
+| VDD18 | 1.8 V rail for the bias, the servo, the detector and the power-good |
+| VCORE | the header's drain, the core's supply |
+| XOUT | sensed by the amplitude detector and its filter |
+| BN | the pull on MN's p-well, about one bias unit from the switched VDD |
+| VCTRL | the header's gate |
+| VF | the filter node, XOUT through a pseudo-resistor into 16 MIM units |
+| NB, PB | the bias's gates, for the balance servo in xo_top |
+| PG | the power-good |
 
-- At ss_cold the core takes 31 nA at the start-up point, and the header is fully on. Its drop
-  must stay at 5 mV, which is a matter of the header's width, not of the bias.
-- At ff_hot the core would take 1.79 uA, so the header limits it, and that limit must lie between
-  about 400 and 800 nA.
-- At tt any limit above 35 nA keeps rneg_ratio at 5 or more.
+## Parts
 
-So the bias has to be accurate at ff_hot only, within about a third either way, and its spread
-over the corners does not matter beyond that. doc/study.md said that the start-up current must rise
-by 2.6 to 5 times from ss_cold to ff_hot. That took the header's saturation current at ss_cold,
-which its width sets, for a demand on the bias, and is corrected there.
+| Part | Devices |
+|---|---|
+| header | pfet_01v8_lvt, 144 fingers of 2.5/0.35 um in four rows |
+| replica | one finger of the same, beside it |
+| replica servo | the replica into an nfet_01v8_lvt diode (4 x 5/1 um), mirrored onto a pFET diode on VDD18 and back up into VCTRL, against four bias units sunk from VCTRL |
+| VCTRL capacitor | one MIM unit of 11 x 11 um |
+| power switch | nfet_01v8, 2 x 5/0.5 um, from VDD to the header's source |
+| power-good | an inverter on the bias's start-up node, a quarter unit charging 8 MIM units on PGD, two more inverters |
+| BN pull | one bias unit mirrored by pfet_01v8_lvt 10/2 um from the switched VDD |
+| filter | two pfet_01v8_lvt 0.42/1 um as a pseudo-resistor from XOUT to VF, 16 MIM units on VF |
+| detector | nfet_01v8_lvt 10/1 um on XOUT and on VF, a 2:5 pFET mirror on VDD18, a source of five bias units steered into VCTRL |
+
+The servo works in current, so VCTRL is its only high-impedance node and the loop needs no
+compensation beyond the header's gate and one MIM unit. Its output swings from VSS to VDD18.
+That matters at ff_hot, where an lvt header with its gate at VDD still passes 48 nA/um and
+VCTRL must rise about 0.25 V above VDD. A diode-connected replica on VDD, which we tried first,
+cannot do that. In a scratch run that is not kept it left VCTRL at 0.298 V at ff_hot, and the
+core took 1.68 uA.
+
+The detector compares the mean current of a subthreshold nFET on XOUT with 2.5 times that of
+the same device on VF. At zero amplitude the two are equal, the mirror wins, DA sits at VDD18
+and the steering pFET is off. A swing whose I0(a / n UT) exceeds 2.5, about 60 mV of amplitude
+at tt, pulls DA down and steers current into VCTRL, which raises it and throttles the header.
+That loop is not measured yet, since the steady bench is not built.
+
+## Start-up point
+
+The table gives the operating point of xo_top at zero amplitude, from
+`signoff sim signoff/xo32k.toml op --schematic --corner NAME` on 3d0c18d. The core current is
+the switch's current less the replica's and the BN pull's.
+
+| Corner | VCORE (V) | VCTRL (V) | core (nA) | replica (nA) | bias unit (nA) | I(VDD18) (nA) | BP (V) | BN (V) | XOUT off VCORE/2 (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.254 | 0.275 | 180.8 | 2.23 | 0.865 | 11.8 | 0.574 | 0.240 | 0.04 |
+| ss_cold | 0.296 | 0.031 | 30.6 | 1.47 | 0.686 | 7.6 | 0.045 | 0.294 | -0.05 |
+| ff_hot | 0.148 | 0.548 | 319.1 | 2.66 | 1.088 | 17.6 | 1.447 | 0.116 | 0.31 |
+
+At ss_cold the header drops 3.6 mV, inside the 5 mV that doc/study.md allows. At tt and
+ff_hot the replica carries 64 % and 61 % of its four units, because the servo's nFET mirror
+sees 0.2 V on its diode and more than a volt on its output. The ff_hot current therefore
+lies below the 400 to 800 nA that the study gave, and VCORE sits at 0.148 V instead of about
+0.2 V, yet rneg_ratio is 7.1 there. I(VDD18) is the bias, the servo's two mirrors of the
+replica current and the balance servo, from 7.6 to 17.6 nA. The steady current is to be
+measured by the steady bench, where the replica carries far less.
+
+## Negative resistance
+
+The zin bench (`benches/zin.sp`) removes the motional branch, keeps C0 and the pin capacitance,
+and drives an AC current across XIN and XOUT at 32.768 kHz. These figures are from
+`signoff run signoff/xo32k.toml` on 3d0c18d, on the schematic of xo_top.
+
+| Corner | rneg_ratio | Gm,eq (uS) | C at XIN, XOUT, across (pF) | pull_ppm |
+|---|---|---|---|---|
+| tt | 12.44 | 7.32 | 9.79, 9.90, 2.58 | 58.8 |
+| ss_cold | 5.16 | 1.97 | 9.51, 11.27, 2.61 | 25.1 |
+| ff_hot | 7.10 | 8.75 | 9.11, 9.23, 2.97 | 69.2 |
+
+Over the 40 mismatch samples at tt the ratio runs from 11.42 to 12.62 (mean 12.35, sigma
+0.28). The capacitance across the pins includes C0. pull_ppm is the pulling per pF of added
+load at the start-up point, from the capacitance that the motional branch sees there (5.05,
+7.73 and 4.65 pF), so it is not yet the figure of the steady point. The stretch row
+start_at_0v15 gives 2.97 at tt and 4.25 at ff_hot, and at ss_cold and 0.15 V the operating
+point does not converge, so that row is not measured there.
+
+`tests/test_zin.py` holds the ss_cold figure against the Pierce form on the same point's
+Gm,eq and pin capacitances, C1 C2 Gm / (w^2 (C1 C2 + Cb (C1 + C2))^2), within 0.8 to 1.25. The
+bench reads 5.16 and the form 5.46 there. At tt and ff_hot, where gds and the large Gm,eq take
+the point away from the linear form, the form overstates the ratio 1.8 and 3.6 times, so the
+test does not use those corners. COUT is 39 units, five fewer than doc/study.md's 44, because the balance
+servo's input pair puts about 1.2 pF of gate on XOUT. With 44 units ss_cold read 4.85.
+
+## Power-up
+
+The power-up bench holds VDD18 at 0 for 8 cycles and ramps it to the corner's value over the
+next 32 (about 1 ms), and prints the worse of the mean I(VDD) over the two spans. In
+`signoff run` on 3d0c18d the schematic of xo_top draws 0.0006 nA at tt and 0.039 nA at ff_hot,
+with the power-good still low at the end of the ramp. The row allows 30 nA.
+
+The power-good follows the bias's start-up node. Once the bias runs, a quarter of a bias unit
+charges 2 pF, and PG rises 9.2 ms (tt) and 7.5 ms (ff_hot) after VDD18 starts, from a scratch
+transient of 450 cycles that is not part of the benches. A VDD18 ramp longer than about 7 ms
+would see the header turn on before it ends. The BN pull sits behind the switch too, because
+during the ramp the bias's start-up kick holds NB high, and a pull mirrored from NB onto VDD drew
+2.7 uA at ff_hot.
+
+## Layout
+
+The cell is two bands of tiles around a channel of met2 tracks, one a net. The chain of the
+bias lies in the lower band, with the filter capacitor over it. The header, the servo's nFETs,
+the detector's nFETs, the power-good and the switch sit beside the chain, and the long pFET
+mirrors on VDD18 fill the upper band. Every matched pair is a row with end dummies. The cell is
+26,213 um2 in `signoff run` on 3d0c18d, about three times what the area table gives its parts.
+The mirrors of 0.42/20 um lie in single rows, and folding them is the first saving.
 
 ## Bias
 
@@ -70,30 +168,28 @@ and about 2 minutes, and the bias would stay off that long. With the precharge, 
 90 % of its current 2 to 3.5 ms after a 100 us ramp of VDD18 (the table above), and
 `tests/test_bias.py` holds the ss_cold ramp.
 
-## Header and the absent VDD18
+## Header and switch widths
 
-`python -m study.header` on c1e0c64 gave these figures for 10 um devices.
+`python -m study.header` on c1e0c64 gave these figures for 10 um devices. The "footer" columns
+are the nfet_01v8 that is now the power switch on the supply side.
 
-| Corner | header at full drive, 5 mV (nA/um) | header off, gate at VDD (nA/um) | footer on (kohm um) | footer off, gate at 0 (pA/um) |
+| Corner | header at full drive, 5 mV (nA/um) | header off, gate at VDD (nA/um) | switch on (kohm um) | switch off, gate at 0 (pA/um) |
 |---|---|---|---|---|
 | tt | 8.157 | 0.2126 | 1.99 | 0.0654 |
 | ss_cold | 0.09187 | 0.0001518 | 1.89 | 0.00189 |
 | ff_hot | 74.02 | 48.44 | 2.22 | 3.22 |
 
-The header is pfet_01v8_lvt at L 0.35 um. It must be 337 um wide to pass the ss_cold core's
-31 nA with 5 mV of drop, and at that width it leaks 16 uA at ff_hot with its gate at VDD. While
-VDD18 is absent no node can take its gate above VDD, so the weak pull on VCTRL that the plan
-proposes cannot hold vdd18_absent_current (30 nA) at ff_hot. We propose a footer, an nfet_01v8
-between the core's sources and VSS with its gate on the VDD18 power-good. A 10 um footer drops
-0.4 mV at the ff_hot start-up current and leaks 32 pA with its gate at 0. It needs xo_core's
-sources apart from its substrate taps, and it is not built yet.
+The header must be 337 um wide to pass the ss_cold core's 31 nA with 5 mV of drop, and it is
+drawn at 360 um. At that width it leaks 16 uA at ff_hot with its gate at VDD, and while VDD18 is
+absent no node can take its gate above VDD. So a weak pull on VCTRL cannot hold
+vdd18_absent_current, and the switch holds it instead. The switch sits between VDD and the
+header's source, so xo_core keeps its sources on its substrate taps. It drops about 0.1 mV at
+the ff_hot start-up current in a scratch operating point, and leaks about 30 pA with its gate
+at 0.
 
 ## Not built yet
 
-- The header with its replica, the servo on VDD18 that drives VCTRL, and their loop's
-  compensation. For 600 nA at ff_hot the header passes 531 times the ff_hot branch current.
-- The amplitude detector and the Rp-C filter, the balance servo on BP and its VCORE/2
-  reference, the bulk pulls and the power-good.
-- The bias's layout. The beta pair has two sources, so it is not the common-source row of
-  `matched.mirror`.
-- Mismatch and the crossings of the bias. The ff_hot accuracy of a third is the figure to hold.
+- The amplitude loop's gain and damping, which need the steady bench and its search.
+- A filter resistor that stays slow at ff_hot (doc/study.md, Slow loops).
+- A power-good that waits for BP to settle, not for a fixed time.
+- Mismatch of the servo's offset on its own, and the crossings.

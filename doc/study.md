@@ -13,8 +13,8 @@ ss_cold, and ss_cold start-up is bounded by the capacitance that the core puts o
 | MFN, MFP | nfet_01v8_lvt, pfet_01v8_lvt | 8.4/0.5 and 0.42/0.5 um | unchanged |
 | Rf | pfet_01v8_lvt, two in series | 0.42/1.0 um each | unchanged |
 | C1, C2 | cap_mim_m3_1 | 8 units of 11 x 11 um, 2.0 pF | unchanged |
-| CIN, COUT | cap_mim_m3_1, in xo_top | 3.62 and 10.87 pF at tt | not drawn yet |
-| Bulk pulls | in the regulator and servo | 100 Mohm | not drawn yet |
+| CIN, COUT | cap_mim_m3_1, in xo_top | 3.62 and 10.87 pF at tt | 15 and 39 units of 11 x 11 um on the xo_top schematic (doc/regulator.md) |
+| Bulk pulls | in the regulator and servo | 100 Mohm | BN: one bias unit from the switched VDD; BP: the balance servo's output (doc/regulator.md) |
 
 Every figure here comes from `python -m study.tables` on commit 63ce8b5 unless it says otherwise. The
 script writes all of its tables to `doc/study_tables.md`, and the table names below are its
