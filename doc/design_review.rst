@@ -226,9 +226,10 @@ today, and the matching row stands in ``signoff/pending``.
      - The servo's own offset lands on the trip point.
      - medium
      - The servo's pair is 4 fingers of pfet_01v8 5/7 um a side (140 um2) over a load of the same
-       area. Its offset was not sampled on its own. The 40 samples of the zin bench include it, and
-       the op bench at tt reads XOUT within 0.04 mV of VCORE/2 without mismatch.
-     - not built yet (a mismatch run of the op bench's trip_error_mv)
+       area, and VCORE/2 comes from two pfet_01v8_lvt diodes of 160 um2 each. Over 40 mismatch
+       samples at tt the op bench reads XOUT from -1.90 to +2.68 mV off VCORE/2, sigma 1.11 mV,
+       so 3.3 mV at 3 sigma. With 40 um2 diodes it read sigma 1.71 mV, 5.1 mV at 3 sigma.
+     - ``signoff sim signoff/xo32k.toml op --schematic --corner tt --samples 40`` (outside CI)
    * - 32
      - Found in the sizing tests. On the schematic at the tt start-up point equation (1) gives 51
        uS where the .ac gives 19.8 uS, outside 0.7x to 1.4x.

@@ -95,7 +95,8 @@ BALANCE = {
     "gain": {"device": "nfet_01v8_lvt", "width": 5.0, "length": 7.0, "fingers": 4},
     "tail_units": 2,   # units of BIAS_P
     "out_units": 1,
-    "half": {"device": "pfet_01v8_lvt", "width": 2.0, "length": 20.0, "fingers": 1},
+    # VCORE/2 from two equal diodes; 160 um2 each keeps the trip point's 3-sigma error near 3 mV at tt
+    "half": {"device": "pfet_01v8_lvt", "width": 2.0, "length": 20.0, "fingers": 4},
     "comp": {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 4},
 }
 CIN = {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 15}
