@@ -87,7 +87,7 @@ today, and the matching row stands in ``signoff/pending``.
      - At ff_hot the full-on cell overshoots the C0-limited optimum.
      - medium
      - The header's replica servo caps the start-up current at ff_hot. The schematic of xo_top
-       draws 319 nA at VCORE 0.148 V there, with rneg_ratio 7.10.
+       draws 319 nA at VCORE 0.148 V there, with rneg_ratio 7.12.
      - ``benches/zin.sp`` in ``signoff run`` on the xo_top schematic at ff_hot; ``benches/op.sp``
    * - 11
      - The device table understated pfet_01v8_lvt at ff_hot.
@@ -129,7 +129,7 @@ today, and the matching row stands in ``signoff/pending``.
      - high
      - Confirmed. ss_cold is bounded by capacitance, and width trades ss_cold against ff_hot (4.65
        to 5.96 at ss_cold and 6.46 to 4.02 at ff_hot from 2000 to 2600 um at L 1.0). On the xo_top
-       schematic the chosen 2200/1.25 core gives 5.16 at ss_cold, 12.4 at tt and 7.10 at ff_hot.
+       schematic the chosen 2200/1.25 core gives 5.16 at ss_cold, 12.4 at tt and 7.12 at ff_hot.
      - ``python -m study.tables``, table Widths and lengths; ``benches/zin.sp`` in ``signoff run`` on the xo_top schematic
    * - 17
      - VCTRL as an unknown gives the Jacobian a duplicate column.
@@ -161,7 +161,7 @@ today, and the matching row stands in ``signoff/pending``.
      - high
      - The header mirrors the bias through a replica and a current-mode servo on VDD18 (case 40).
        Where the replica cannot carry its share, at ss_cold, VCTRL falls to 31 mV and the header is
-       fully on with a 3.6 mV drop. The start-up current is 30.6 nA at ss_cold, 181 nA at tt and 319 nA
+       fully on with a 3.6 mV drop. The start-up current is 30.7 nA at ss_cold, 181 nA at tt and 319 nA
        at ff_hot.
      - ``benches/zin.sp`` in ``signoff run`` on the xo_top schematic at every corner; ``benches/op.sp``; ``tests/test_bias.py``
    * - 23
@@ -298,7 +298,7 @@ today, and the matching row stands in ``signoff/pending``.
      - doc/study.md is corrected. The bias must hold 400 to 800 nA at ff_hot through the header's
        ratio, and its spread over the corners is free. As built, the replica carries 2.66 nA at ff_hot
        against 4.35 nA of reference, because the servo's mirrors sit at unequal drain voltages, and the
-       core takes 319 nA there with rneg_ratio 7.10.
+       core takes 319 nA there with rneg_ratio 7.12.
      - ``doc/regulator.md``; ``benches/op.sp``; ``benches/zin.sp`` in ``signoff run`` on the xo_top schematic
    * - 41
      - Found while the bias was designed. An lvt pFET mirror of 2/4 um carries a nanoampere at

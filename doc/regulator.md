@@ -54,14 +54,14 @@ That loop is not measured yet, since the steady bench is not built.
 ## Start-up point
 
 The table gives the operating point of xo_top at zero amplitude, from
-`signoff sim signoff/xo32k.toml op --schematic --corner NAME` on 3d0c18d. The core current is
+`signoff sim signoff/xo32k.toml op --schematic --corner NAME` on 52a24b4. The core current is
 the switch's current less the replica's and the BN pull's.
 
 | Corner | VCORE (V) | VCTRL (V) | core (nA) | replica (nA) | bias unit (nA) | I(VDD18) (nA) | BP (V) | BN (V) | XOUT off VCORE/2 (mV) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 0.254 | 0.275 | 180.8 | 2.23 | 0.865 | 11.8 | 0.574 | 0.240 | 0.04 |
-| ss_cold | 0.296 | 0.031 | 30.6 | 1.47 | 0.686 | 7.6 | 0.045 | 0.294 | -0.05 |
-| ff_hot | 0.148 | 0.548 | 319.1 | 2.66 | 1.088 | 17.6 | 1.447 | 0.116 | 0.31 |
+| ss_cold | 0.296 | 0.031 | 30.7 | 1.47 | 0.686 | 7.6 | 0.044 | 0.294 | -0.05 |
+| ff_hot | 0.148 | 0.548 | 319.3 | 2.66 | 1.088 | 17.6 | 1.447 | 0.116 | 0.31 |
 
 At ss_cold the header drops 3.6 mV, inside the 5 mV that doc/study.md allows. At tt and
 ff_hot the replica carries 64 % and 61 % of its four units, because the servo's nFET mirror
@@ -75,19 +75,20 @@ measured by the steady bench, where the replica carries far less.
 
 The zin bench (`benches/zin.sp`) removes the motional branch, keeps C0 and the pin capacitance,
 and drives an AC current across XIN and XOUT at 32.768 kHz. These figures are from
-`signoff run signoff/xo32k.toml` on 3d0c18d, on the schematic of xo_top.
+`signoff run signoff/xo32k.toml` in `.ci/run` on a clean clone of 52a24b4, on the schematic of
+xo_top.
 
 | Corner | rneg_ratio | Gm,eq (uS) | C at XIN, XOUT, across (pF) | pull_ppm |
 |---|---|---|---|---|
-| tt | 12.44 | 7.32 | 9.79, 9.90, 2.58 | 58.8 |
-| ss_cold | 5.16 | 1.97 | 9.51, 11.27, 2.61 | 25.1 |
-| ff_hot | 7.10 | 8.75 | 9.11, 9.23, 2.97 | 69.2 |
+| tt | 12.42 | 7.32 | 9.79, 9.98, 2.58 | 58.5 |
+| ss_cold | 5.16 | 1.97 | 9.51, 11.30, 2.61 | 25.1 |
+| ff_hot | 7.12 | 8.73 | 9.11, 9.33, 2.97 | 69.0 |
 
-Over the 40 mismatch samples at tt the ratio runs from 11.42 to 12.62 (mean 12.35, sigma
-0.28). The capacitance across the pins includes C0. pull_ppm is the pulling per pF of added
-load at the start-up point, from the capacitance that the motional branch sees there (5.05,
-7.73 and 4.65 pF), so it is not yet the figure of the steady point. The stretch row
-start_at_0v15 gives 2.97 at tt and 4.25 at ff_hot, and at ss_cold and 0.15 V the operating
+Over the 40 mismatch samples at tt the ratio runs from 11.42 to 12.61 (mean 12.35, sigma
+0.30). The capacitance across the pins includes C0. pull_ppm is the pulling per pF of added
+load at the start-up point, from the capacitance that the motional branch sees there (5.07,
+7.74 and 4.66 pF), so it is not yet the figure of the steady point. The stretch row
+start_at_0v15 gives 2.97 at tt and 4.28 at ff_hot, and at ss_cold and 0.15 V the operating
 point does not converge, so that row is not measured there.
 
 `tests/test_zin.py` holds the ss_cold figure against the Pierce form on the same point's
@@ -101,7 +102,7 @@ servo's input pair puts about 1.2 pF of gate on XOUT. With 44 units ss_cold read
 
 The power-up bench holds VDD18 at 0 for 8 cycles and ramps it to the corner's value over the
 next 32 (about 1 ms), and prints the worse of the mean I(VDD) over the two spans. In
-`signoff run` on 3d0c18d the schematic of xo_top draws 0.0006 nA at tt and 0.039 nA at ff_hot,
+the `.ci/run` of 52a24b4 the schematic of xo_top draws 0.0006 nA at tt and 0.039 nA at ff_hot,
 with the power-good still low at the end of the ramp. The row allows 30 nA.
 
 The power-good follows the bias's start-up node. Once the bias runs, a quarter of a bias unit
@@ -117,7 +118,7 @@ The cell is two bands of tiles around a channel of met2 tracks, one a net. The c
 bias lies in the lower band, with the filter capacitor over it. The header, the servo's nFETs,
 the detector's nFETs, the power-good and the switch sit beside the chain, and the long pFET
 mirrors on VDD18 fill the upper band. Every matched pair is a row with end dummies. The cell is
-26,213 um2 in `signoff run` on 3d0c18d, about three times what the area table gives its parts.
+26,213 um2 in the `.ci/run` of 52a24b4, about three times what the area table gives its parts.
 The mirrors of 0.42/20 um lie in single rows, and folding them is the first saving.
 
 ## Bias
