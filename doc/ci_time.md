@@ -23,14 +23,14 @@ the settling test take most.
 
 Each run below is one ngspice process on one core of this machine, timed by rerunning the
 deck that the sign-off run wrote (`ngspice -b run.sp` in its folder under
-`build/signoff/xo32k/spec/`, on 52a24b4's build).
+`build/signoff/xo32k/spec/`, on 52a24b4's build). The op bench was timed as a whole `signoff sim` call instead.
 
 | Bench | tt | ss_cold | ff_hot | Runs in CI |
 |---|---|---|---|---|
 | gm (xo_core) | 5.0 s | not timed | not timed | one a corner |
 | zin (xo_top schematic) | 7.9 s | 17.5 s | 7.9 s | one a corner, 40 mismatch samples at tt, and the 0.15 V stretch at each corner |
 | powerup (xo_top schematic, 40 cycles) | 471 s | not run | 155 s | tt and ff_hot |
-| op (xo_top schematic) | about 3 s | about 3 s | about 3 s | not run, since no row uses it |
+| op (xo_top schematic) | under 3 s | under 3 s | under 3 s | not run, since no row uses it |
 
 The power-up run at tt is the longest single job of the spec step, so that step cannot take
 less than about 8 minutes on any number of cores. The 40 zin samples add about 5 minutes of
