@@ -2,14 +2,17 @@ xo32k power-up bench, the current from VDD while VDD18 is absent and while it ra
 
 * ngspice builds with OpenMP run BSIM4 on two threads unless told otherwise.
 .option num_threads=1 gmin=1e-18
-.csparam period=30.51757813u
-.csparam before=8
-.csparam ramp=32
+* RUN LENGTH
+* cycles of 32.768 kHz with VDD18 at 0, then ramping
+.param period=30.51757813u before=8 ramp=32
+.csparam period={period}
+.csparam before={before}
+.csparam ramp={ramp}
 
 * SUPPLIES
 * VDD is up from the start; VDD18 stays at 0 for the first cycles and then ramps.
 vdd vdd 0 {vdd}
-vdd18 vdd18 0 pwl(0 0 {8 * 30.51757813u} 0 {40 * 30.51757813u} {vdd18})
+vdd18 vdd18 0 pwl(0 0 {before * period} 0 {(before + ramp) * period} {vdd18})
 
 * OSCILLATOR
 x1 xin xout vdd vdd18 0 xo_top

@@ -4,6 +4,7 @@ xo32k zin bench, the impedance that the motional branch sees at the start-up poi
 .option num_threads=1 gmin=1e-18
 .csparam rm={xtal_rm}
 .csparam cm={xtal_cm}
+* 2 pi 32768
 .csparam omega=205887.4161
 
 * SUPPLIES

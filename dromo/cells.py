@@ -50,8 +50,9 @@ def guard_nfet():
 
 
 # MATCHED ROWS
-# The balance servo's input pair has 140 um2 a side, for a 3-sigma offset of 5 mV.
-SERVO_PAIR = {"device": "pfet_01v8_lvt", "width": 5.0, "length": 7.0, "units": 2}
+# The balance servo's input pair of xo_top, two fingers a unit.
+SERVO_PAIR = {**{key: design.BALANCE["pair"][key] for key in ("device", "width", "length")},
+              "units": design.BALANCE["pair"]["fingers"] // 2}
 # an NB mirror of one unit of the beta-multiplier's diode side into four
 BIAS_N = {"device": design.BIAS_N["device"], "width": design.BIAS_N["width"], "length": design.BIAS_N["length"],
           "units": design.BIAS_N["fingers"] // 2, "ratio": 4}

@@ -3,8 +3,8 @@
 import gdstk
 
 from .geometry import cut_centres, cut_fill, pad, rect, via_stack
-from .matched import POLARITY, check_count
-from .primitives import BUS, TAP_WIDTH, Device, _bbox, _grow, _ring, _to_origin, check_size
+from .matched import check_count
+from .primitives import BUS, TAP_WIDTH, THRESHOLD, Device, _bbox, _grow, _ring, _to_origin, check_size
 from .tech import DEVICES, RULES, SD_OUTER, snap
 from .tiles import _tap_strips
 
@@ -15,6 +15,7 @@ GAP = snap(max(RULES["difftap.3"], 2 * RULES["poly.4"] + STRAP))  # between the 
 END = snap(RULES["licon.5c"] + RULES["licon.1"] / 2)  # end contact column from the diffusion's end
 PAD_HALF = snap(RULES["via.1a"] / 2 + RULES["via.5a"])  # met1 pad that holds a via1
 INSET = 0.06  # mcon strip inside a region's li, as primitives draws it
+POLARITY = {device: kind for device, (kind, lvt) in THRESHOLD.items() if lvt}  # the chain always draws lvtn
 
 # GATE CONTACT
 # The strap is contacted left of the diffusion. The contact's right edge keeps the poly contact

@@ -3,10 +3,10 @@ import math
 import gdstk
 
 from .geometry import cut_centres, cut_fill, pad, rect, via_stack
-from .primitives import BUS, TAP_WIDTH, Device, _bbox, _grow, _ring, _to_origin, check_size
+from .primitives import BUS, TAP_WIDTH, THRESHOLD, Device, _bbox, _grow, _ring, _to_origin, check_size
 from .tech import DEVICES, GRID, RULES, SD_INNER, SD_OUTER, snap
 
-POLARITY = {"nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p"}  # the kit devices that a row can hold
+POLARITY = {device: kind for device, (kind, _) in THRESHOLD.items()}  # the kit devices that a row can hold
 
 # BUSES
 GAP = RULES["m2.2"]  # between buses, and from the poly to the nearest bus
@@ -102,8 +102,9 @@ def _row(name, device, width, length, pattern, nets):
     rect(cell, "diff", 0, 0, diff_x1, width)
     grow = RULES["nsd.5a"]
     rect(cell, "nsdm" if polarity == "n" else "psdm", -grow, -grow, diff_x1 + grow, width + grow)
-    lvt = RULES["lvtn.4b"]
-    rect(cell, "lvtn", -lvt, -lvt, diff_x1 + lvt, width + lvt)
+    if THRESHOLD[device][1]:
+        lvt = RULES["lvtn.4b"]
+        rect(cell, "lvtn", -lvt, -lvt, diff_x1 + lvt, width + lvt)
 
     # REGION CONTACTS
     licon_y = cut_centres(0, width, cut, RULES["licon.2"], RULES["licon.5c"])

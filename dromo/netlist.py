@@ -34,10 +34,16 @@ class Subckt:
         self.instances.append(Instance(name, device, tuple(pins), params))
 
     def merge(self, other, prefix, nets):
-        """Copy every device of other in flat, names prefixed; nets maps its ports, and its inner nets get the prefix."""
+        """Copy every device of other in flat with prefixed names.
+
+        nets maps each of other's ports to a net here, and its inner nets get the prefix.
+        """
         missing = [port for port in other.ports if port not in nets]
         if missing:
             raise ValueError(f"{self.name}: ports {missing} of {other.name} are not connected")
+        unknown = sorted(set(nets) - set(other.ports))
+        if unknown:
+            raise ValueError(f"{self.name}: {unknown} are not ports of {other.name}")
         for instance in other.instances:
             pins = tuple(nets.get(pin, f"{prefix}{pin}") for pin in instance.pins)
             self.add(f"{prefix}{instance.name}", instance.device, pins, **instance.params)

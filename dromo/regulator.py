@@ -2,7 +2,7 @@
 
 from . import design
 from .netlist import Subckt
-from .schematics import add_chain, add_mim, add_mos, diffusion, mirror
+from .schematics import add_chain, add_mim, add_mos, mirror, pseudo_resistor
 from .tech import DEVICES as DEVICE
 
 
@@ -28,11 +28,7 @@ def bias(sizes=None):
     add_chain(subckt, "MR", sizes["R"], "RS", "VSS", "RG", "VSS")
 
     # RESISTOR GATE FEED
-    feed = sizes["FEED"]
-    subckt.add("MF_0", feed["device"], ("FMID", "FMID", "VDD18", "FMID"), w=feed["width"], l=feed["length"],
-               **diffusion(feed["width"], 2, 0))
-    subckt.add("MF_1", feed["device"], ("RG", "FMID", "FMID", "FMID"), w=feed["width"], l=feed["length"],
-               **diffusion(feed["width"], 2, 1))
+    subckt.merge(pseudo_resistor("feed", sizes["FEED"]), "MF", {"A": "VDD18", "B": "RG", "MID": "FMID"})
 
     # START-UP
     add_mos(subckt, "MSL", sizes["lift"], "Y", "PB", "VDD18", "VDD18")
@@ -101,11 +97,7 @@ def xo_regulator(sizes=None):
     add_mos(subckt, "MRS", units(unit_n, sizes["units"]), "VCTRL", "NB", "VSS", "VSS")
 
     # AMPLITUDE FILTER
-    resistor = sizes["filter"]["resistor"]
-    subckt.add("MRP_0", resistor["device"], ("RPMID", "RPMID", "XOUT", "RPMID"), w=resistor["width"],
-               l=resistor["length"], **diffusion(resistor["width"], 2, 0))
-    subckt.add("MRP_1", resistor["device"], ("VF", "RPMID", "RPMID", "RPMID"), w=resistor["width"],
-               l=resistor["length"], **diffusion(resistor["width"], 2, 1))
+    subckt.merge(pseudo_resistor("rp", sizes["filter"]["resistor"]), "MRP", {"A": "XOUT", "B": "VF", "MID": "RPMID"})
     add_mim(subckt, "CF", sizes["filter"]["cap"], "VF", "VSS")
 
     # AMPLITUDE DETECTOR

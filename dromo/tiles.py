@@ -158,7 +158,10 @@ def pmos_tile(name, width, length, fingers, guard=True, rows=1, device=None):
 
 
 def nmos_tile(name, width, length, fingers, rows=1, device=None):
-    """Draw an nFET in rows (mos_rows) on the substrate, inside a p-tap ring as its bulk (pin B); device defaults to nfet_01v8_lvt."""
+    """Draw an nFET in rows (mos_rows) on the substrate, inside a p-tap ring as its bulk (pin B).
+
+    device defaults to nfet_01v8_lvt.
+    """
     cell, pins, gaps = mos_rows(name, "n", width, length, fingers, rows, device)
     hole = _grow(_bbox(cell), RULES["difftap.3"])
     _, sides = _ring(cell, "p", *hole)

@@ -34,7 +34,6 @@ def balance_servo(subckt, sizes=None):
     add_mim(subckt, "CBC", sizes["comp"], "BP", "BLB")
 
 
-
 def xo_top():
     subckt = Subckt("xo_top", design.TOP_PORTS)
     subckt.merge(schematics.xo_core(), "C", {"XIN": "XIN", "XOUT": "XOUT", "VCORE": "VCORE", "VDD": "VDD",

@@ -342,3 +342,8 @@ def test_refused_size_writes_no_schematic(tmp_path, monkeypatch):
         build.write_schematics(tmp_path, ["pair_servo"])
     assert not list(tmp_path.iterdir())
 
+
+
+@pytest.mark.parametrize("device, lvtn", [("pfet_01v8", 0), ("pfet_01v8_lvt", 1), ("nfet_01v8", 0), ("nfet_01v8_lvt", 1)])
+def test_row_draws_lvtn_by_device(device, lvtn):
+    assert len(shapes(pair("row", device, 1.0, 1.0, 1).cell, "lvtn")) == lvtn

@@ -121,3 +121,25 @@ def test_empty_cell_refused():
 def test_wrong_kit_refused():
     with pytest.raises(ValueError, match="unknown kit 'nokit'"):
         write(small(), kit="nokit")
+
+
+# FLAT MERGE
+def resistor_cell():
+    inner = Subckt("inner", ("A", "B"))
+    inner.add("M_0", "pfet_01v8_lvt", ("MID", "MID", "A", "MID"), w=0.42, l=1.0)
+    inner.add("M_1", "pfet_01v8_lvt", ("B", "MID", "MID", "MID"), w=0.42, l=1.0)
+    return inner
+
+
+def test_merge_prefixes_inner_nets_and_maps_ports():
+    outer = Subckt("outer", ("X", "Y"))
+    outer.merge(resistor_cell(), "R", {"A": "X", "B": "Y"})
+    assert [(instance.name, instance.pins) for instance in outer.instances] == [
+        ("RM_0", ("RMID", "RMID", "X", "RMID")), ("RM_1", ("Y", "RMID", "RMID", "RMID"))]
+
+
+@pytest.mark.parametrize("nets, message", [({"A": "X"}, r"ports \['B'\] of inner are not connected"),
+                                           ({"A": "X", "B": "Y", "C": "Z"}, r"\['C'\] are not ports of inner")])
+def test_merge_refuses_unmatched_ports(nets, message):
+    with pytest.raises(ValueError, match=message):
+        Subckt("outer", ("X", "Y", "Z")).merge(resistor_cell(), "R", nets)

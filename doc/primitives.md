@@ -6,12 +6,13 @@ finger width and length, fingers or units, a pattern string) and draws from the 
 a block uses, with a schematic from `dromo/schematics.py` written through the netlist writer.
 xo_core takes MN, Rf and C1, C2 from the same functions in `dromo/cells.py`, so the cell that is
 signed off alone is the one placed in the core. The transistor tiles (`tiles.nmos_tile`,
-`tiles.pmos_tile`) and `primitives.inverter` take the kit device as well, and draw lvtn only for
-the lvt devices, so the regulator's standard-threshold switches come from the same code.
+`tiles.pmos_tile`), the matched rows and `primitives.inverter` take the kit device as well, and
+draw lvtn only for the lvt devices, so the regulator's standard-threshold switches come from the
+same code. The triode chain takes lvt devices only.
 
 | Primitive | Generator | Cell | Size | Ports | Used by |
 |---|---|---|---|---|---|
-| Interdigitated pair with dummies | `matched.pair` | pair_servo | pfet_01v8_lvt 5/7 um, 2 units (4 fingers) a side, ABBA | DA, DB, GA, GB, S, B | the balance servo's input pair (xo_top), there as pfet_01v8 |
+| Interdigitated pair with dummies | `matched.pair` | pair_servo | pfet_01v8 5/7 um, 2 units (4 fingers) a side, ABBA | DA, DB, GA, GB, S, B | the balance servo's input pair (xo_top) |
 | Current mirror with end dummies | `matched.mirror` | mirror_bias_n | nfet_01v8_lvt 2/4 um, 1 unit to 4, OOROO | IN, OUT, S, B | the bias's diode and the sink on VCTRL (xo_regulator) |
 | | | mirror_bias_p | pfet_01v8_lvt 0.42/20 um, 2 units to 2, ORRO | IN, OUT, S, B | the bias's mirror on VDD18 (regulator) |
 | Deep n-well NMOS tile | `tiles.nmos_dnw_tile` | dnw_mn | MN, 220 fingers of 10/1.25 um in 4 rows | D, G, S, B, NW, SUB | xo_core |
@@ -24,9 +25,8 @@ the lvt devices, so the regulator's standard-threshold switches come from the sa
 The squarer is not designed yet. The regulator is (doc/regulator.md), and it draws its rows
 from these generators, with standard-threshold devices where its schematic has them. The pair
 has 140 um2 of gate a device, which is the area that the plan gives for a 3-sigma servo offset
-of 5 mV. The balance servo on the xo_top schematic uses pfet_01v8 at this size, because an lvt
-pair sits in triode at ff_hot, while pair_servo stays lvt because matched rows draw lvt devices
-only so far. mirror_bias_n is one unit of the bias's diode side mirrored into four, as the
+of 5 mV. It is pfet_01v8, because an lvt pair sits in triode at ff_hot, and pair_servo takes its
+sizes from the balance servo's in `dromo/design.py`. mirror_bias_n is one unit of the bias's diode side mirrored into four, as the
 regulator's sink on VCTRL is. mirror_bias_p and chain_bias are the bias's own pFET mirror and
 resistor. mim_load holds COUT's tt value from the study (10.87 pF, 44 units). The xo_top
 schematic takes 39 units for COUT and 15 for CIN, and neither is listed separately.
@@ -102,7 +102,8 @@ Magic's poly.4 rule fails on pseudo_rf and both cores.
 ## Sign-off figures
 
 From `signoff run signoff/xo32k.toml --only drc,lvs,pex` on c1e0c64 with the mirror and chain
-sizes of this note. Every cell passes drc, lvs and pex.
+sizes of this note. Every cell passes drc, lvs and pex. pair_servo was lvt then; as pfet_01v8 it
+passes the same three checks, and its figures were not taken again.
 
 | Cell | Devices matched | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|---|
