@@ -52,7 +52,9 @@ SERVO = {
     "diode": {"device": "nfet_01v8_lvt", "width": 5.0, "length": 1.0, "fingers": 4},
     "mirror": BIAS_P,
 }
-CTRL_CAP = {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 1}
+# VCTRL's capacitor integrates the detector's steering current over many cycles; with one unit the
+# detector and header followed each cycle's swing and held a period-2 state at ff_hot.
+CTRL_CAP = {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 16}
 # VDD reaches the header, the replica and the BN pull through a standard-threshold nFET that
 # the VDD18 power-good turns on; with VDD18 absent its gate is at 0 and it leaks 3 pA/um at ff_hot.
 SWITCH = {"device": "nfet_01v8", "width": 5.0, "length": 0.5, "fingers": 2}

@@ -101,7 +101,7 @@ def parts(sizes):
     header = sizes["header"]
     tiles["mh"] = (_pfet("mh", header, rows=header["rows"]), {"S": "VSW", "D": "VCORE", "G": "VCTRL", "B": "VDD"})
     tiles["mhr"] = (_pfet("mhr", sizes["replica"]), {"S": "VSW", "D": "RD", "G": "VCTRL", "B": "VDD"})
-    tiles["cc"] = (_cap("cc", sizes["ctrl_cap"], 1, 1, "VCTRL"), {})
+    tiles["cc"] = (_cap("cc", sizes["ctrl_cap"], 4, 4, "VCTRL"), {})
 
     # REPLICA SERVO
     diode = cells.expect(servo["diode"], "nfet_01v8_lvt")

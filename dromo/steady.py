@@ -1,0 +1,402 @@
+"""The steady search of xo_top: the slow state at which the oscillation neither grows nor drifts.
+
+The motional branch is replaced by a current Im at 32.768 kHz in cosine phase. Each evaluation
+presets the slow nodes and XOUT's mean with .ic, lets the fast nodes settle, and measures over
+whole cycles the net resistance that the branch sees and the current in each slow node's DC path.
+"""
+
+import ctypes
+import math
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy
+
+from . import newton, periodic
+from .ngspice import Session
+
+FREQUENCY = 32768.0
+PERIOD = 1 / FREQUENCY
+STEPS = 64                 # largest time step, a cycle
+MEASURED = 6               # measured cycles after the settling ones
+SETTLE_LEAST = 16          # settling cycles at least
+SETTLE_MOST = 24           # a node that needs more than this to settle is an unknown
+SETTLE_TIMES = 4           # settling cycles per time constant of the slowest fast node
+PROBE = FREQUENCY / (2 * math.pi * SETTLE_MOST / SETTLE_TIMES)   # Hz, where each node's time constant is read
+FAST = ["xout"]           # a node whose mean the core sets within a cycle; never an unknown
+# The bias and the power-good run from VDD18 and see nothing of the oscillation, so they stay at
+# their operating point and are never unknowns.
+STATIC = re.compile(r"^x1\.(rb|rpg|nb$|pb$|pg$)")
+LIMIT = 24                 # evaluations a search
+IM_LEAST = 0.02e-9         # below this the envelope has died: no root
+IM_MOST = 5e-6
+
+
+@dataclass(frozen=True)
+class Crystal:
+    rm: float
+    cm: float
+    c0: float
+    cl: float
+
+    @property
+    def fs(self):
+        """Series resonance placed so that the crystal runs at exactly 32768 Hz with its rated load."""
+        return FREQUENCY / (1 + self.cm / (2 * (self.c0 + self.cl)))
+
+    @property
+    def lm(self):
+        return 1 / ((2 * math.pi * self.fs) ** 2 * self.cm)
+
+    def frequency(self, z1):
+        """Where the branch's reactance cancels that of Z1: 2 Lm (w - ws) = -Im(Z1)."""
+        return self.fs - z1.imag / (4 * math.pi * self.lm)
+
+    @classmethod
+    def from_environment(cls, environment=os.environ):
+        try:
+            return cls(*(float(environment[f"SIGNOFF_XTAL_{name}"]) for name in ("RM", "CM", "C0", "CL")))
+        except KeyError as missing:
+            raise SystemExit(f"no crystal parameter {missing} in the environment")
+
+
+# DC PATHS
+def probes(netlist, cell, nodes):
+    """For each node, the device pins on it with a DC path: (instance path, pin, polarity).
+
+    A MOSFET gives pin d, s or b with polarity 1 for an nFET and -1 for a pFET; a resistor gives
+    pin r+ or r- with polarity 0. Capacitors carry no DC; any other device on one of the nodes fails.
+    """
+    wanted = {node.split(".")[-1].upper(): node for node in nodes}
+    found = {node: [] for node in nodes}
+    for name, model, pins in _devices(netlist, cell):
+        if not any(pin.upper() in wanted for pin in pins):
+            continue
+        kind = name[0].upper()
+        if kind == "C" or (model and "cap_mim" in model):
+            continue
+        if kind == "R":
+            for pin, role in zip(pins, ("r+", "r-")):
+                if pin.upper() in wanted:
+                    found[wanted[pin.upper()]].append((f"@r.x1.{name.lower()}", role, 0))
+            continue
+        if kind != "X" or not model or not re.search(r"__[np]fet_", model) or len(pins) != 4:
+            raise ValueError(f"{name}: a device on a slow node with no DC path that the search can read")
+        path = f"@m.x1.{name.lower()}.m{model.lower()}"
+        polarity = 1 if "__nfet_" in model else -1
+        for pin, role in zip(pins, "dgsb"):
+            if role != "g" and pin.upper() in wanted:
+                found[wanted[pin.upper()]].append((path, role, polarity))
+    return found
+
+
+def _devices(netlist, cell):
+    """(name, kit model or None, pins) of each device line of the cell."""
+    for line in _subckt_body(netlist, cell):
+        fields = line.split()
+        name = fields[0]
+        if name[0].upper() == "X":
+            model = next((f for f in fields[1:] if f.startswith("sky130_fd_pr__")), None)
+            if model is None:
+                raise ValueError(f"{name}: an instance of a cell that is not the kit's, so xo_top is not flat")
+            yield name, model, fields[1:fields.index(model)]
+        elif name[0].upper() in "RCLVID":
+            yield name, None, fields[1:3]
+        else:
+            raise ValueError(f"{name}: a device line that the search cannot read")
+
+
+def probe_vectors(entries):
+    """The device vectors that pin_current needs."""
+    vectors = set()
+    for path, role, _ in entries:
+        names = ("i",) if role.startswith("r") else ("id", "vds", "ibd", "ibs")
+        vectors |= {f"{path}[{name}]" for name in names}
+    return sorted(vectors)
+
+
+def pin_current(vectors, path, role, polarity):
+    """The DC current from a device's pin into its node. For either polarity ngspice gives id as
+    the channel's magnitude whatever the pins' order, vds with the polarity's sign, and ibd and
+    ibs as positive when their junction is forward-biased. A resistor's i flows from r+ to r-."""
+    if role == "r+":
+        return -vectors[f"{path}[i]"]
+    if role == "r-":
+        return vectors[f"{path}[i]"]
+    channel = vectors[f"{path}[id]"] * polarity * numpy.sign(vectors[f"{path}[vds]"])
+    drain, source = vectors[f"{path}[ibd]"], vectors[f"{path}[ibs]"]
+    if role == "d":
+        return -channel + polarity * drain
+    if role == "s":
+        return channel + polarity * source
+    return -polarity * (drain + source)
+
+
+def _subckt_body(netlist, cell):
+    lines, inside = [], False
+    for raw in netlist.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if inside and lines:
+                lines[-1] += " " + line[1:]
+            continue
+        word = line.split()[0].lower()
+        if word == ".subckt" and line.split()[1] == cell:
+            inside = True
+        elif word == ".ends" and inside:
+            return lines
+        elif inside:
+            lines.append(line)
+    raise ValueError(f"no subcircuit {cell} in the netlist")
+
+
+# DECK
+HOLD = 1e-3              # S, each hold's conductance while it presets its node
+# The transients' relative tolerance. At tt, Rnet read 0.50 Rm higher under ngspice's 1e-3 than
+# under 1e-5, and 0.018 Rm under 1e-4. At ss_cold 1e-4 and 3e-4 took over 300 s for 16 cycles
+# against 5 s under 1e-3, so ss_cold runs under 1e-3 and carries that error.
+RELTOL = 1e-4
+RELTOL_CORNER = {"ss_cold": 1e-3}
+RELEASE = 1e-9           # s, the holds' release time constant
+HOLD_SKIP = re.compile(r"^RBMRN\d+$")   # the bias resistor's inner nodes sit at DC and settle with it
+
+
+def held_nodes(netlist, cell):
+    """Every net of the cell that the warm start presets: all but the supplies and HOLD_SKIP."""
+    nets = []
+    for _, _, pins in _devices(netlist, cell):
+        for pin in pins:
+            if pin.upper() not in ("VSS", "VDD", "VDD18", "0") and not HOLD_SKIP.match(pin.upper()) \
+                    and pin.upper() not in (net.upper() for net in nets):
+                nets.append(pin)
+    ports = {"XIN": "xin", "XOUT": "xout"}
+    return [ports.get(net.upper(), f"x1.{net.lower()}") for net in nets]
+
+
+def deck(header, netlist, held, slow_probes):
+    """The evaluation deck: xo_top with C0 and the pins, the motional current, a hold on every
+    held node and a current source on every held node.
+
+    Each hold is a conductance to its own source that fades within nanoseconds of the start of a
+    transient, so it presets its node for the initial operating point only. Changing a source
+    needs no reset, which would read the models again.
+    """
+    lines = [
+        "xo32k steady evaluation",
+        f".include {header}",
+        f".include {netlist}",
+        # Sparse 1.3 finds a singular matrix in the ss_cold operating point with the holds in place.
+        ".option num_threads=1 gmin=1e-18 klu",
+        "vdd vdd 0 dc {vdd}",
+        "vdd18 vdd18 0 dc {vdd18}",
+        "x1 xin xout vdd vdd18 0 xo_top",
+        "c0 xin xout {xtal_c0}",
+        "cpin_in xin 0 {xtal_cpin}",
+        "cpin_out xout 0 {xtal_cpin}",
+        "",
+        "* MOTIONAL CURRENT",
+        "vimag imag 0 dc 0",
+        "viphase iphase 0 dc 0",
+        f"bim xout xin i=v(imag)*cos({2 * math.pi * FREQUENCY:.10g}*time+v(iphase))",
+        "iacross xout xin dc 0 ac 0",
+        "",
+        "* HOLDS",
+        "vhold hold 0 dc 0",
+    ]
+    for index, node in enumerate(held):
+        lines.append(f"vp{index} p{index} 0 dc 0")
+        lines.append(f"bh{index} {node} 0 i=-{HOLD:g}*v(hold)*(v(p{index})-v({node}))*exp(-time/{RELEASE:g})")
+    lines += ["", "* INJECTION"]
+    for index, node in enumerate(held):
+        lines.append(f"iinj{index} 0 {node} dc 0 ac 0")
+    vectors = {f"v({node})" for node in held} | {"i(vdd)", "i(vdd18)"}
+    for entries in slow_probes.values():
+        vectors |= set(probe_vectors(entries))
+    lines.append(".save " + " ".join(sorted(vectors)))
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Figures:
+    """What one evaluation measured over its last MEASURED cycles, and the state that it ended in."""
+    rnet_ratio: float
+    rnet_noise: float
+    currents: dict
+    noise: dict
+    swing: float
+    i_vdd: float
+    i_vdd18: float
+    z1: complex
+    means: dict
+    node_cycles: dict = field(default_factory=dict)
+    end: dict = field(default_factory=dict)        # each held node at the last instant
+    last: dict = field(default_factory=dict)       # each held node's mean over the last cycle
+    alternation: float = 0.0                       # swing of even against odd cycles, over the mean
+    swings: tuple = ()                             # XOUT's swing in each measured cycle
+
+
+def figures(vectors, im, crystal, cycles, settle, slow_probes, nodes, phase=0.0):
+    """Figures of one evaluation from its vectors (time and each saved vector), over the cycles
+    after settle; Im is im cos(w t + phase)."""
+    time = vectors["time"]
+
+    def last(per_cycle):
+        return per_cycle[settle:]
+
+    across = vectors["v(xin)"] - vectors["v(xout)"]
+    z_cycles = last(periodic.cycle_phasors(time, across, PERIOD, cycles)) / (im * numpy.exp(1j * phase))
+    rnet_cycles = (crystal.rm + z_cycles.real) / crystal.rm
+    rnet, rnet_noise = periodic.mean_and_noise(rnet_cycles)
+    z1 = complex(z_cycles.mean())
+    currents, noise = {}, {}
+    for node, entries in slow_probes.items():
+        total = numpy.zeros_like(time) + sum(pin_current(vectors, *entry) for entry in entries)
+        currents[node], noise[node] = periodic.mean_and_noise(last(periodic.cycle_means(time, total, PERIOD, cycles)))
+    means, node_cycles, end, final = {}, {}, {}, {}
+    for node in nodes:
+        waveform = vectors[f"v({node})"]
+        per_cycle = periodic.cycle_means(time, waveform, PERIOD, cycles)
+        node_cycles[node] = per_cycle
+        means[node] = float(last(per_cycle).mean())
+        final[node] = float(per_cycle[-1])
+        end[node] = float(numpy.interp(cycles * PERIOD, time, waveform))
+    swings = last(periodic.cycle_swings(time, vectors["v(xout)"], PERIOD, cycles))
+    swing = float(swings.mean())
+    alternation = float(abs(swings[0::2].mean() - swings[1::2].mean()) / swing)
+    i_vdd = -float(last(periodic.cycle_means(time, vectors["i(vdd)"], PERIOD, cycles)).mean())
+    i_vdd18 = -float(last(periodic.cycle_means(time, vectors["i(vdd18)"], PERIOD, cycles)).mean())
+    return Figures(float(rnet), float(rnet_noise), currents, noise, swing, i_vdd, i_vdd18, z1, means,
+                   node_cycles, end, final, alternation, tuple(float(value) for value in swings))
+
+
+# SESSION
+class Bench:
+    """xo_top in one ngspice process, with a hold on every held node."""
+
+    def __init__(self, header, netlist, crystal, folder, reltol=RELTOL):
+        self.crystal = crystal
+        self.reltol = reltol
+        self.tightened = False
+        text = Path(netlist).read_text()
+        self.held = held_nodes(text, "xo_top")
+        self.candidates = [node for node in self.held if node not in FAST]
+        self.all_probes = probes(text, "xo_top", self.candidates)
+        path = Path(folder).resolve() / "steady.sp"
+        path.write_text(deck(str(Path(header).resolve()), str(Path(netlist).resolve()), self.held, self.all_probes))
+        # The models write their parameter warnings to bsim4v5.out in the working folder.
+        os.chdir(path.parent)
+        self.session = Session(str(path), str(path.parent / "steady_ngspice.log"))
+        self.sources = {}
+        self.runs = 0
+
+    def vector(self, name):
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        elif name.startswith("i(") and name.endswith(")"):
+            name = name[2:-1] + "#branch"
+        return self.session.vector(name)
+
+    def alter(self, **values):
+        for name, value in values.items():
+            if value != self.sources.get(name):
+                self.session.command(f"alter {name} dc={value:.12g}")
+                self.sources[name] = value
+
+    def start(self):
+        """The zero-amplitude point: levels, the impedance across the pins, and each candidate's
+        driving-point resistance, capacitance and time constant."""
+        self.alter(vimag=0.0, vhold=0.0)
+        self.session.command("op")
+        levels = {node: float(self.vector(f"v({node})")[0]) for node in self.held}
+        self.session.command("alter iacross acmag=1")
+        self.session.command(f"ac lin 1 {FREQUENCY} {FREQUENCY}")
+        self.session.command("alter iacross acmag=0")
+        across = complex(_complex(self.session, "xin")[0] - _complex(self.session, "xout")[0])
+        nodes = {}
+        for index, node in enumerate(self.held):
+            self.session.command(f"alter iinj{index} acmag=1")
+            self.session.command(f"ac lin 3 {PROBE / 1.1:.6g} {PROBE * 1.1:.6g}")
+            self.session.command(f"alter iinj{index} acmag=0")
+            frequency = _complex(self.session, "frequency").real
+            nodes[node] = driving_point(frequency, _complex(self.session, node), PROBE)
+        return levels, across, nodes
+
+    def run(self, im, state, cycles, settle, injections=None, phase=0.0):
+        """One transient of cycles whole cycles with Im in cosine phase (plus phase), each held node
+        starting from state, or from the zero-amplitude point where state is None; the figures
+        are taken over the cycles after settle."""
+        self.transient(im, state, cycles * PERIOD, injections, phase)
+        vectors = {"time": _real(self.session, "time")}
+        for name in ("i(vdd)", "i(vdd18)") + tuple(f"v({node})" for node in self.held):
+            vectors[name] = self.vector(name)
+        for entries in self.all_probes.values():
+            for vector in probe_vectors(entries):
+                if vector not in vectors:
+                    vectors[vector] = self.session.vector(vector)
+        return figures(vectors, im, self.crystal, cycles, settle, self.all_probes, self.held, phase)
+
+
+    def transient(self, im, state, stop, injections=None, phase=0.0):
+        if self.reltol and not self.tightened:
+            # The zero-amplitude point at ss_cold does not converge under a tight tolerance, so it
+            # is set for the transients only.
+            self.session.command(f"option reltol={self.reltol:g}")
+            self.tightened = True
+        values = {"vimag": im, "viphase": phase, "vhold": 0.0 if state is None else 1.0}
+        for index, node in enumerate(self.held):
+            values[f"vp{index}"] = 0.0 if state is None else state[node]
+            values[f"iinj{index}"] = (injections or {}).get(node, 0.0)
+        self.alter(**values)
+        self.session.command(f"tran {PERIOD / STEPS:.9g} {stop:.9g} 0 {PERIOD / STEPS:.9g}")
+        self.runs += 1
+
+    def advance(self, im, state, fraction, phase=0.0):
+        """The state of every held node a fraction of a cycle on from state."""
+        self.transient(im, state, fraction * PERIOD, phase=phase)
+        time = _real(self.session, "time")
+        return {node: float(numpy.interp(fraction * PERIOD, time, self.vector(f"v({node})"))) for node in self.held}
+
+
+def _real(session, name):
+    return session.vector(name)
+
+
+def _complex(session, name):
+    info = session.lib.ngGet_Vec_Info(name.encode())
+    if not info or not info.contents.complex:
+        raise newton.SearchError(f"no complex vector {name}")
+    length = info.contents.length
+    pointer = ctypes.cast(info.contents.complex, ctypes.POINTER(ctypes.c_double))
+    raw = numpy.ctypeslib.as_array(pointer, shape=(2 * length,)).copy()
+    return raw[0::2] + 1j * raw[1::2]
+
+
+@dataclass(frozen=True)
+class DrivingPoint:
+    resistance: float     # 1 / Re(Y) at the probing frequency
+    capacitance: float    # Im(Y) / w there
+    tau: float            # seconds; inf where Re(Y) is not positive
+
+
+def driving_point(frequency, impedance, probe):
+    """A node's admittance read as a parallel RC at the probing frequency.
+
+    A node inside a loop that encloses a slower node (BP through XIN's bias, say) changes its
+    impedance at that node's pole too, so the time constant is read at the frequency whose
+    period matters, not from the fall of the impedance from DC.
+    """
+    frequency, impedance = numpy.asarray(frequency, dtype=float), numpy.asarray(impedance, dtype=complex)
+    if not frequency[0] <= probe <= frequency[-1]:
+        raise ValueError(f"the sweep {frequency[0]:.3g} to {frequency[-1]:.3g} Hz does not hold {probe:.3g} Hz")
+    real = numpy.interp(numpy.log(probe), numpy.log(frequency), impedance.real)
+    imaginary = numpy.interp(numpy.log(probe), numpy.log(frequency), impedance.imag)
+    admittance = 1 / complex(real, imaginary)
+    capacitance = admittance.imag / (2 * math.pi * probe)
+    if admittance.real <= 0:
+        return DrivingPoint(float("inf"), capacitance, float("inf"))
+    return DrivingPoint(1 / admittance.real, capacitance, capacitance / admittance.real)
