@@ -26,7 +26,7 @@ def start(bench):
     levels, across, points = bench.start()
     plan = search.plan(levels, across, points)
     for node, point in points.items():
-        role = "unknown" if node in plan.slow else "settles"
+        role = "candidate" if node in plan.slow else "settles"
         print(f"node {node}: {role}, time constant {point.tau / steady.PERIOD:.3g} cycles, "
               f"{point.resistance:.3g} ohm, {point.capacitance * 1e12:.3g} pF at the start-up point")
     print(f"settling cycles {plan.settle}, measured cycles {steady.MEASURED}")

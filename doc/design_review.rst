@@ -39,8 +39,10 @@ today, and the matching row stands in ``signoff/pending``.
      - The regulator's filter settles in seconds, so a steady bench that waits for it reads an
        unthrottled core.
      - high
-     - A search on the slow state, preset on labelled nets.
-     - not built yet
+     - A Newton search on the slow state. The filter node VF is an unknown at tt and ss_cold, where
+       it keeps a 5 mV preset over a whole evaluation. At ff_hot it settles within 16 cycles
+       (doc/steady.md).
+     - ``benches/steady.py`` in ``signoff run``; ``tests/test_steady_bench.py``
    * - 4
      - A 256-cycle crystal transient moves the envelope by under 2 %, so it cannot check the swing.
      - medium
@@ -107,23 +109,28 @@ today, and the matching row stands in ``signoff/pending``.
        loop while the steady search finds the balance whether stable or not (also case 1 of the
        second review of the plan).
      - high
-     - loop_damping from the root's Jacobian and an envelope bench. The study's slow-loop table
-       gives the lags that the regulator's designer starts from.
-     - not built yet; ``xo32k:spec:loop_damping`` pending
+     - loop_damping from the root's Jacobian, with C^-1 fitted from injected currents. It is
+       measured only where the search has a root. The envelope run that is to check it is not built.
+     - ``benches/steady.py`` (loop_damping); ``tests/test_steady_math.py`` (damping on known
+       matrices); ``tests/test_steady_bench.py`` (C^-1 of a 100 pF stand-in node);
+       ``xo32k:spec:loop_damping`` pending
    * - 14
      - A steady search on Im and VCTRL alone leaves XIN, the bulks and the squarer's input at their
        presets (also case 2 of the second review).
      - high
-     - Every slow node becomes an unknown of the search, with labelled nets.
-     - not built yet; ``unbuilt:bench:steady`` pending
+     - Every net is measured at each corner, and those slower than an evaluation become unknowns.
+       At tt they are XIN, VF, VH and, until the sort, BP, BLB and BN. Every other net starts where
+       the last run ended.
+     - ``benches/steady.py`` (its node lines); ``tests/test_steady_math.py`` (plan)
    * - 15
      - gm_boost can pass at a VCORE where the oscillator never runs (also case 3 of the second
        review). The study shows why: the boost falls from 1.16 to 1.12 at tt between VCORE 0.12 and
        0.3 V.
      - high
-     - The gm bench is to run the steady search first and print no boost without a root. Until then
-       it prints no figure when its servo stand-in cannot put XOUT at VDD/2.
-     - ``tests/test_gm_bench.py`` (no figure unbalanced); the steady search is not built yet
+     - The gm bench is to run the steady search first and print no boost without a root. That bench
+       is not built, because the search has no root at tt and ss_cold. Until then gm.sp prints no
+       figure when its servo stand-in cannot put XOUT at VDD/2.
+     - ``tests/test_gm_bench.py`` (no figure unbalanced); the gm bench at the root is not built
    * - 16
      - Width was said not to close the ss_cold gap.
      - high
@@ -134,28 +141,32 @@ today, and the matching row stands in ``signoff/pending``.
    * - 17
      - VCTRL as an unknown gives the Jacobian a duplicate column.
      - high
-     - Only nodes much slower than an evaluation are unknowns.
-     - not built yet
+     - Only nets that keep a preset are unknowns, and a Jacobian column below three times the
+       residuals' noise fails the search. VCTRL settles within a cycle at every corner.
+     - ``tests/test_steady_math.py`` (a dead column fails); ``benches/steady.py``
    * - 18
      - A drift read from two cycle averages is noise.
      - high
-     - Residuals are currents in each node's DC path.
-     - not built yet
+     - Residuals are the currents in each slow node's DC paths, summed from the pin currents of its
+       devices, averaged over 6 measured cycles. At tt the XIN current agrees between a cosine and
+       a sine start within its noise, but Rnet moves by 0.093 Rm and the XIN current by 0.8 % under
+       tighter tolerances, more than the scatter (``miss:steady_residual_noise``).
+     - ``tests/test_steady_bench.py`` (KCL at every node, start phase and tolerance)
    * - 19
      - The gm bench cannot force the root's XIN average.
      - medium
      - Hold VCORE and the bulk averages and print the trip offset.
-     - not built yet
+     - not built yet (no root at tt and ss_cold)
    * - 20
      - The CI budget rested on one cost figure.
      - medium
-     - Measured when the steady search lands.
-     - not built yet
+     - Measured per corner for the steady and line benches (doc/ci_time.md).
+     - ``doc/ci_time.md``
    * - 21
      - The envelope bench's minimum swing was its start value.
      - low
      - Count from the first time the swing exceeds the squarer's need.
-     - not built yet
+     - not built yet (the envelope run)
    * - 22
      - The start-up current has no bias that holds its window.
      - high
@@ -211,9 +222,10 @@ today, and the matching row stands in ``signoff/pending``.
    * - 29
      - A servo that senses XIN's DC has Rf's lag in its loop.
      - high
-     - The servo is to sense XOUT's mean. The study's lags leave a window for its crossover at tt
-       (2.5 to 13 ms) and ss_cold (7 ms to 2.2 s) but none at ff_hot (case 35).
-     - ``python -m study.tables``, table Slow loops; the servo is not built yet
+     - The servo senses XOUT at its pair's gate. The study's lags leave a window for its crossover
+       at tt (2.5 to 13 ms) and ss_cold (7 ms to 2.2 s) but none at ff_hot (case 35). At tt the
+       servo runs out of range once the swing passes about 100 mV (case 54).
+     - ``benches/steady.py`` (BP and BLB in the sort); ``python -m study.tables``, table Slow loops
    * - 30
      - Without VDD18 the core has no safe state.
      - high
@@ -356,11 +368,13 @@ today, and the matching row stands in ``signoff/pending``.
      - Found while the balance servo was built. Its crossover is set by a 2 nA tail and a 1 pF
        Miller capacitor, so it is far faster than the milliseconds that finding 29's window asks.
      - medium
-     - None yet. It holds the start-up point, which is all the op and zin benches need.
-     - not built yet (the steady bench and loop_damping)
+     - None yet. The steady bench reads BP's admittance as a loop of about 20 cycles at tt and 40 at
+       ss_cold, faster than the window.
+     - ``benches/steady.py`` (the node lines of each corner)
    * - 49
-     - Found in xo_regulator's sign-off. The cell is 26,213 um2, against about 9,000 um2 that the area
-       table gives the regulator's filter, the bias resistor and a share of the other devices.
+     - Found in xo_regulator's sign-off. The cell is 34,503 um2 with VCTRL's 16 MIM units (26,213 um2
+       with one), against about 9,000 um2 that the area table gives the regulator's filter, the bias
+       resistor and a share of the other devices.
      - low
      - None yet. The long 0.42/20 um mirrors lie in single rows, and only CF sits over the chain.
        Folding the mirrors and placing CC, CG and the start-up capacitor over the chain would recover
@@ -387,3 +401,46 @@ today, and the matching row stands in ``signoff/pending``.
      - None. The loop's gain proper is this times each capacitor's coupling against its bulk's own
        capacitance, which the op bench does not read. Finding 12's settling test covers the loop.
      - ``benches/op.sp`` (loop_gain_bound); ``tests/test_settle.py``
+   * - 53
+     - Found by the steady bench at ff_hot. With one MIM unit on VCTRL, the detector and the header
+       followed each cycle's swing and held a period-2 state. A plain 128-cycle transient from
+       ``.ic`` presets with Im of 140 nA shows XOUT swinging 167 and 88 mV and VCORE at 104 and
+       63 mV on alternate cycles.
+     - high
+     - Fixed. VCTRL has 16 units, and the same transient settles at 128 mV. With 8 units it rang
+       for about ten cycles. The steady search stops without a root where even and odd cycles
+       differ by more than 5 %.
+     - ``benches/steady.py`` at ff_hot; the transients are scratch runs outside CI
+   * - 54
+     - Found by the steady bench at tt. Once the swing passes about 100 mV, XOUT's mean falls 14 to
+       40 mV below VCORE/2, BP is pinned at VSS and the servo's integrator (BLB) winds up. The
+       search then has no root, and a plain 96-cycle transient with Im of 100 nA shows BP falling
+       from 574 mV to 0 within 60 cycles.
+     - high
+     - None yet. The servo's range ends at VSS, and a smaller swing target or a stronger MP would
+       have to be weighed against the swing row and the start-up window.
+     - ``benches/steady.py`` at tt; ``xo32k:spec:swing`` and the rows after it pending
+   * - 55
+     - Found while the steady bench was built. A new ``.ic`` value needs a reset, which reads the
+       kit's models again and took 7 to 9 s, as long as an evaluation.
+     - medium
+     - Every net is preset by a conductance to its own source that fades within nanoseconds of the
+       transient's start, set by ``alter`` without a reset. Each evaluation starts where the last
+       one ended, so only the change of the unknowns has to settle.
+     - ``tests/test_steady_bench.py`` (stand-in figures by hand)
+   * - 56
+     - Found while the steady bench was built. The admittance at 522 Hz misjudges nets inside
+       loops. The replica servo's RD and PD looked 17 cycles slow at tt, yet lose a 5 mV preset
+       within the settling cycles and gave the Jacobian near-empty columns.
+     - medium
+     - Each candidate is started 5 mV off, and only those that keep half of it stay unknowns.
+     - ``benches/steady.py`` (its keeps lines)
+   * - 57
+     - Found while the steady bench was built. With the holds in place, Sparse 1.3 finds a singular
+       matrix at the ss_cold zero-amplitude point, and a reltol of 1e-4 there sends ngspice into its
+       slow transient operating point. At ss_cold a reltol of 1e-4 also took over 300 s for 16
+       cycles.
+     - medium
+     - The bench uses KLU and sets the reltol after the operating point. ss_cold runs under
+       ngspice's 1e-3, which at tt moved Rnet by 0.5 Rm against 1e-5.
+     - ``benches/steady.py`` (its reltol line)

@@ -23,7 +23,7 @@ and the sign-off whole, and prints `signoff/pending`.
 | Tool | Used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's benches |
-| ngspice 45 | benches and unit tests |
+| ngspice 45 | benches and unit tests; the steady and line benches load its shared library, `libngspice` |
 | Magic, Netgen, KLayout | called by `signoff` |
 | Python 3.11 with venv | the generators, the rules check (the `klayout` package) and tests |
 | the sky130A PDK under `$PDK_ROOT` | layer numbers, rules and models |
@@ -36,9 +36,9 @@ is listed in `signoff/pending`, which is not a sign-off.
 
 | Folder | Contents |
 |---|---|
-| `dromo/` | `tech` (layers and rules), `geometry`, `primitives` (transistor, tap ring, inverter, pseudo-resistor), `tiles` (transistors in their wells and rings), `matched` (pair and mirror), `guard` (guard rings), `chain` (series chains of long devices), `mim`, `cells` (the primitives as cells), `blocks` (layouts), `schematics` and `netlist` (the SPICE writer), `regulator` (the regulator's schematic), `regulator_layout` and `channel` (its layout and the router of its channel), `top` (the xo_top schematic), `rules` (the layout rules check), `design` (sizes), `sizing` (negative resistance, loads, Gm,eq), `corners` and `spice` (model headers and ngspice runs), `build` |
+| `dromo/` | `tech` (layers and rules), `geometry`, `primitives` (transistor, tap ring, inverter, pseudo-resistor), `tiles` (transistors in their wells and rings), `matched` (pair and mirror), `guard` (guard rings), `chain` (series chains of long devices), `mim`, `cells` (the primitives as cells), `blocks` (layouts), `schematics` and `netlist` (the SPICE writer), `regulator` (the regulator's schematic), `regulator_layout` and `channel` (its layout and the router of its channel), `top` (the xo_top schematic), `rules` (the layout rules check), `design` (sizes), `sizing` (negative resistance, loads, Gm,eq), `corners` and `spice` (model headers and ngspice runs), `ngspice` (one ngspice process through its shared library), `steady`, `search`, `newton` and `periodic` (the steady search), `build` |
 | `study/` | the sizing study's scripts: `python -m study.devices` and `python -m study.tables` write `doc/data/` and `doc/study_tables.md`; `python -m study.bias` and `python -m study.header` print the tables of `doc/regulator.md` |
-| `benches/` | ngspice decks run by `signoff`: `gm`, `zin` and `powerup` feed rows, and `op` prints the operating point (`signoff sim signoff/xo32k.toml op --schematic`) |
+| `benches/` | benches run by `signoff`: the decks `gm`, `zin` and `powerup` and the command benches `steady.py` and `line.py` feed rows, and `op` prints the operating point (`signoff sim signoff/xo32k.toml op --schematic`) |
 | `signoff/` | `xo32k.toml`, the locked limits and the open items in `pending` |
 | `tests/` | pytest; `cases/` holds inputs that we wrote, `faults/` the planted patches |
-| `doc/` | design notes (`study.md` for the sizes, `primitives.md` for the cells and the rules check, `regulator.md` for the regulator), the design review table and `attempts/` for rows not yet met |
+| `doc/` | design notes (`study.md` for the sizes, `primitives.md` for the cells and the rules check, `regulator.md` for the regulator, `steady.md` for the steady search), the design review table and `attempts/` for rows not yet met |

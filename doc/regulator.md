@@ -31,7 +31,7 @@ passes on it.
 | header | pfet_01v8_lvt, 144 fingers of 2.5/0.35 um in four rows |
 | replica | one finger of the same, beside it |
 | replica servo | the replica into an nfet_01v8_lvt diode (4 x 5/1 um), mirrored onto a pFET diode on VDD18 and back up into VCTRL, against four bias units sunk from VCTRL |
-| VCTRL capacitor | one MIM unit of 11 x 11 um |
+| VCTRL capacitor | 16 MIM units of 11 x 11 um |
 | power switch | nfet_01v8, 2 x 5/0.5 um, from VDD to the header's source |
 | power-good | an inverter on the bias's start-up node, a quarter unit charging 8 MIM units on PGD, two more inverters |
 | BN pull | one bias unit mirrored by pfet_01v8_lvt 10/2 um from the switched VDD |
@@ -39,7 +39,10 @@ passes on it.
 | detector | nfet_01v8_lvt 10/1 um on XOUT and on VF, a 2:5 pFET mirror on VDD18, a source of five bias units steered into VCTRL |
 
 The servo works in current, so VCTRL is its only high-impedance node and the loop needs no
-compensation beyond the header's gate and one MIM unit. Its output swings from VSS to VDD18.
+compensation beyond the header's gate and VCTRL's capacitor. That capacitor was one MIM unit
+until the steady bench found a period-2 state at ff_hot, in which the detector and the header
+followed each cycle's swing; 16 units integrate the detector's current over many cycles
+(doc/steady.md). Its output swings from VSS to VDD18.
 That matters at ff_hot, where an lvt header with its gate at VDD still passes 48 nA/um and
 VCTRL must rise about 0.25 V above VDD. A diode-connected replica on VDD, which we tried first,
 cannot do that. In a scratch run that is not kept it left VCTRL at 0.298 V at ff_hot, and the
@@ -117,8 +120,10 @@ during the ramp the bias's start-up kick holds NB high, and a pull mirrored from
 The cell is two bands of tiles around a channel of met2 tracks, one a net. The chain of the
 bias lies in the lower band, with the filter capacitor over it. The header, the servo's nFETs,
 the detector's nFETs, the power-good and the switch sit beside the chain, and the long pFET
-mirrors on VDD18 fill the upper band. Every matched pair is a row with end dummies. The cell is
-26,213 um2 in the `.ci/run` of 52a24b4, about three times what the area table gives its parts.
+mirrors on VDD18 fill the upper band. Every matched pair is a row with end dummies. The cell was
+26,213 um2 in the `.ci/run` of 52a24b4. VCTRL's capacitor, now a 4 x 4 array at the end of the
+outer lower shelf, made it 34,503 um2 in `signoff run --only drc,lvs,pex` on the change, about
+four times what the area table gives its parts.
 The mirrors of 0.42/20 um lie in single rows, and folding them is the first saving.
 
 ## Bias

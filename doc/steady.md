@@ -64,15 +64,27 @@ slower than one over the evaluation window.
 
 ## Results on the schematic
 
-From `signoff sim signoff/xo32k.toml steady --schematic` on commit SEARCH_COMMIT, one core each.
+From `signoff sim signoff/xo32k.toml steady --schematic` and the same for `line` on commit
+d70a1b2, the six runs side by side on one core each.
 
 | Corner | Outcome | Unknowns after the sort | Evaluations | Time |
 |---|---|---|---|---|
-| tt | TT_OUTCOME | TT_UNKNOWNS | TT_EVALS | TT_TIME |
-| ss_cold | SS_OUTCOME | SS_UNKNOWNS | SS_EVALS | SS_TIME |
-| ff_hot | FF_OUTCOME | FF_UNKNOWNS | FF_EVALS | FF_TIME |
+| tt | no root: the Jacobian's column for XIN is below the noise, with BP pinned at VSS | Im, XIN, VF, VH | 24 | 474 s |
+| ss_cold | no root: no Newton step lowers the residuals, with BP pinned at VSS | Im, XIN, BN, VF, VH | 31 | 661 s |
+| ff_hot | root | Im | 16 | 384 s |
 
-FIGURES_PARAGRAPH
+At the ff_hot root the swing at XOUT is 144.4 mV, the current from VDD 96.7 nA and from VDD18
+14.7 nA, the frequency 22.5 ppm low, VCORE 0.117 V and VCTRL 0.619 V, with Im of 264.5 nA. Its
+one slow mode is the envelope's, at -5.34 per second (a time constant of 0.19 s), so
+loop_damping is 1. That rate is -Rm / (2 Lm) times the change of Rnet with ln Im, 2.4 Rm by the
+search's own points (Rnet 0.018 Rm at 264.5 nA and 0.378 Rm at 307.3 nA). The line bench,
+started from that root, finds 21.1 ppm low at 0.25 V and 24.0 ppm low at 0.5 V (swing 141.4 and
+149.2 mV), so line_ppm_v is 11.8.
+
+At tt the last run had Im of 385 nA, a swing of 175 mV, Rnet of -0.07 Rm, VCORE 158 mV and XOUT's
+mean 70.5 mV, against VH of 109 mV. At ss_cold it had Im of 74 nA, a swing of 47 mV, Rnet of
+-2.1 Rm, VCORE 295 mV and XOUT's mean 33.7 mV, against VH of 134 mV. In both, BP sat at VSS and
+BLB was wound up.
 
 ## Findings
 
