@@ -33,7 +33,7 @@ deck that the sign-off run wrote (`ngspice -b run.sp` in its folder under
 | op (xo_top schematic) | under 3 s | under 3 s | under 3 s | not run, since no row uses it |
 
 The steady and line benches were timed from their run folders in `signoff sim ... --schematic`
-on commit d70a1b2, all six side by side on one core each.
+on commit 7242450, all six side by side on one core each.
 
 | Bench | tt | ss_cold | ff_hot | Evaluations (tt, ss_cold, ff_hot) |
 |---|---|---|---|---|

@@ -65,7 +65,7 @@ slower than one over the evaluation window.
 ## Results on the schematic
 
 From `signoff sim signoff/xo32k.toml steady --schematic` and the same for `line` on commit
-d70a1b2, the six runs side by side on one core each.
+7242450, the six runs side by side on one core each.
 
 | Corner | Outcome | Unknowns after the sort | Evaluations | Time |
 |---|---|---|---|---|
