@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from dromo import search, steady  # noqa: E402
+from dromo import steady  # noqa: E402
 from steady import find, open_bench, start  # noqa: E402
 
 SUPPLIES = (0.25, 0.5)

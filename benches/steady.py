@@ -1,6 +1,5 @@
 """xo32k steady bench: the slow state of xo_top in steady oscillation, its figures and the loop's damping."""
 
-import math
 import os
 import sys
 from pathlib import Path

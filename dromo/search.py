@@ -37,7 +37,7 @@ class Plan:
 def plan(levels, across, points):
     """Unknowns and settling cycles from each node's measured time constant.
 
-    A candidate node that would need more than SETTLE_MOST cycles to settle is an unknown; the
+    A node that would need more than SETTLE_MOST cycles to settle is a candidate unknown; the
     evaluation settles for SETTLE_TIMES time constants of the slowest node that is not. A negative
     time constant is an inductive admittance, a node inside a loop, and counts by its size. XOUT
     follows XIN and the supply within a cycle, and its admittance shows the loops through them, so
@@ -115,10 +115,10 @@ class Search:
     def arrays(self, kind):
         return [kind["im"]] + [kind["node"]] * len(self.plan.slow)
 
-    def warm_up(self, cycles=WARM):
+    def warm_up(self, cycles=WARM, im=None):
         """From the zero-amplitude point, Im in sine phase for some cycles: the state that the search
         starts from, and its x."""
-        im = SWING_GUESS / abs(self.plan.across)
+        im = im or SWING_GUESS / abs(self.plan.across)
         self.base = self.bench.run(im, None, cycles, cycles - MEASURED, phase=-math.pi / 2)
         return numpy.array([math.log(im * 1e9)] + [self.base.means[node] * 1e3 for node in self.plan.slow])
 

@@ -1,8 +1,8 @@
 """The steady search of xo_top: the slow state at which the oscillation neither grows nor drifts.
 
 The motional branch is replaced by a current Im at 32.768 kHz in cosine phase. Each evaluation
-presets the slow nodes and XOUT's mean with .ic, lets the fast nodes settle, and measures over
-whole cycles the net resistance that the branch sees and the current in each slow node's DC path.
+starts every net from a given state, lets the fast nodes settle, and measures over whole cycles
+the net resistance that the branch sees and the current in each slow node's DC paths.
 """
 
 import ctypes
@@ -22,7 +22,7 @@ PERIOD = 1 / FREQUENCY
 STEPS = 64                 # largest time step, a cycle
 MEASURED = 6               # measured cycles after the settling ones
 SETTLE_LEAST = 16          # settling cycles at least
-SETTLE_MOST = 24           # a node that needs more than this to settle is an unknown
+SETTLE_MOST = 24           # a node that needs more than this to settle is a candidate unknown
 SETTLE_TIMES = 4           # settling cycles per time constant of the slowest fast node
 PROBE = FREQUENCY / (2 * math.pi * SETTLE_MOST / SETTLE_TIMES)   # Hz, where each node's time constant is read
 FAST = ["xout"]           # a node whose mean the core sets within a cycle; never an unknown

@@ -54,6 +54,10 @@ The power-up run at tt is the longest single job of the spec step, so that step 
 less than about 8 minutes on any number of cores. The 40 zin samples add about 5 minutes of
 one core.
 
+The envelope run (`benches/envelope.py`, outside CI) took 23 minutes and 83 evaluations at ff_hot,
+where Im is the only unknown, so it does not fit the budget. With four unknowns, as at tt, each
+step would need four more evaluations for its Jacobian.
+
 ## Budget
 
 The plan's budget against what was measured or estimated above, on two cores.

@@ -86,6 +86,27 @@ mean 70.5 mV, against VH of 109 mV. At ss_cold it had Im of 74 nA, a swing of 47
 -2.1 Rm, VCORE 295 mV and XOUT's mean 33.7 mV, against VH of 134 mV. In both, BP sat at VSS and
 BLB was wound up.
 
+## Envelope run
+
+`benches/envelope.py` integrates the slow state from Im of 1 nA, with every other net at the
+zero-amplitude point, by backward-Euler steps. Each step solves x1 = x0 + h f(x1) by Newton's
+method with a finite-difference Jacobian taken at the start of the step, and a step may change
+ln Im by at most 0.3 and last at most 100 ms. It is not in CI and runs as
+`.venv/bin/python benches/envelope.py CORNER FOLDER` on a built tree.
+
+| Corner | settle_ms | overshoot_pct | min_swing_after_start_mvpp | Evaluations | Time |
+|---|---|---|---|---|---|
+| ff_hot | 891 | 0 | 104.7 | 83 | 23 min |
+| tt, ss_cold | not run, since the steady search has no root there | | | | |
+
+The ff_hot run is from the tree of commit ENVELOPE_COMMIT, on one core beside a CI run. Its swing
+rises without a dip from 2.5 mV and ends at 143.9 mV with Im of 261 nA after 1.49 s, close to the
+steady root (144.4 mV at 264.5 nA). The least swing after it first passed 100 mV is counted from
+there, and 100 mV stands in for the squarer's need, which is not known until the squarer is
+built. No overshoot agrees with loop_damping of 1 at the same corner, which is the one check of
+the damping against a second simulation so far. The growth at 1 nA, Rnet of -6.27 Rm, is a rate
+of 13.9 per second, and the run's first steps grow ln Im by 0.30 in 21.5 ms, which is the same.
+
 ## Findings
 
 - At ff_hot with one MIM unit on VCTRL the oscillation held a period-2 state. The detector and
@@ -109,6 +130,6 @@ BLB was wound up.
 
 - The gm bench still reads the boost at the start-up point. Running it at the root needs a root
   at every corner first.
-- The envelope run and the 40-sample mismatch run of the search are not built, so
-  loop_damping has not been held against an overshoot.
+- The envelope run has been made at ff_hot only, and the 40-sample mismatch run of the search is
+  not built.
 - xo_top is a schematic, so nothing here is after extraction.
