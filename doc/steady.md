@@ -99,7 +99,7 @@ ln Im by at most 0.3 and last at most 100 ms. It is not in CI and runs as
 | ff_hot | 891 | 0 | 104.7 | 83 | 23 min |
 | tt, ss_cold | not run, since the steady search has no root there | | | | |
 
-The ff_hot run is from the tree of commit ENVELOPE_COMMIT, on one core beside a CI run. Its swing
+The ff_hot run is from the tree of commit e038add, on one core beside a CI run. Its swing
 rises without a dip from 2.5 mV and ends at 143.9 mV with Im of 261 nA after 1.49 s, close to the
 steady root (144.4 mV at 264.5 nA). The least swing after it first passed 100 mV is counted from
 there, and 100 mV stands in for the squarer's need, which is not known until the squarer is
