@@ -97,6 +97,15 @@ class Session:
             raise SpiceError(f"no vector {name}")
         return numpy.ctypeslib.as_array(info.contents.real, shape=(info.contents.length,)).copy()
 
+    def complex_vector(self, name):
+        """A complex vector of the current plot, as of an ac analysis, as a numpy array."""
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.complex or info.contents.length <= 0:
+            raise SpiceError(f"no complex vector {name}")
+        pointer = ctypes.cast(info.contents.complex, ctypes.POINTER(ctypes.c_double))
+        raw = numpy.ctypeslib.as_array(pointer, shape=(2 * info.contents.length,)).copy()
+        return raw[0::2] + 1j * raw[1::2]
+
     def close(self):
         if self.log:
             self.log.close()

@@ -5,7 +5,6 @@ starts every net from a given state, lets the fast nodes settle, and measures ov
 the net resistance that the branch sees and the current in each slow node's DC paths.
 """
 
-import ctypes
 import math
 import os
 import re
@@ -14,7 +13,7 @@ from pathlib import Path
 
 import numpy
 
-from . import newton, periodic
+from . import periodic
 from .ngspice import Session
 
 FREQUENCY = 32768.0
@@ -316,14 +315,14 @@ class Bench:
         self.session.command("alter iacross acmag=1")
         self.session.command(f"ac lin 1 {FREQUENCY} {FREQUENCY}")
         self.session.command("alter iacross acmag=0")
-        across = complex(_complex(self.session, "xin")[0] - _complex(self.session, "xout")[0])
+        across = complex(self.session.complex_vector("xin")[0] - self.session.complex_vector("xout")[0])
         nodes = {}
         for index, node in enumerate(self.held):
             self.session.command(f"alter iinj{index} acmag=1")
             self.session.command(f"ac lin 3 {PROBE / 1.1:.6g} {PROBE * 1.1:.6g}")
             self.session.command(f"alter iinj{index} acmag=0")
-            frequency = _complex(self.session, "frequency").real
-            nodes[node] = driving_point(frequency, _complex(self.session, node), PROBE)
+            frequency = self.session.complex_vector("frequency").real
+            nodes[node] = driving_point(frequency, self.session.complex_vector(node), PROBE)
         return levels, across, nodes
 
     def run(self, im, state, cycles, settle, injections=None, phase=0.0):
@@ -331,7 +330,7 @@ class Bench:
         starting from state, or from the zero-amplitude point where state is None; the figures
         are taken over the cycles after settle."""
         self.transient(im, state, cycles * PERIOD, injections, phase)
-        vectors = {"time": _real(self.session, "time")}
+        vectors = {"time": self.session.vector("time")}
         for name in ("i(vdd)", "i(vdd18)") + tuple(f"v({node})" for node in self.held):
             vectors[name] = self.vector(name)
         for entries in self.all_probes.values():
@@ -358,22 +357,8 @@ class Bench:
     def advance(self, im, state, fraction, phase=0.0):
         """The state of every held node a fraction of a cycle on from state."""
         self.transient(im, state, fraction * PERIOD, phase=phase)
-        time = _real(self.session, "time")
+        time = self.session.vector("time")
         return {node: float(numpy.interp(fraction * PERIOD, time, self.vector(f"v({node})"))) for node in self.held}
-
-
-def _real(session, name):
-    return session.vector(name)
-
-
-def _complex(session, name):
-    info = session.lib.ngGet_Vec_Info(name.encode())
-    if not info or not info.contents.complex:
-        raise newton.SearchError(f"no complex vector {name}")
-    length = info.contents.length
-    pointer = ctypes.cast(info.contents.complex, ctypes.POINTER(ctypes.c_double))
-    raw = numpy.ctypeslib.as_array(pointer, shape=(2 * length,)).copy()
-    return raw[0::2] + 1j * raw[1::2]
 
 
 @dataclass(frozen=True)
