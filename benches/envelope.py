@@ -24,10 +24,11 @@ STEPS = 40            # steps at most
 SETTLED = 0.02        # within this of the final swing counts as settled
 
 
-def rates(point, crystal, inverse_c):
+def rates(finder, point, crystal, inverse_c):
     """The slow state's rates at an evaluated point: ln Im per second and mV per second."""
-    envelope = -crystal.rm / (2 * crystal.lm) * point.residual[0]
-    nodes = inverse_c @ (point.residual[1:] * 1e-12) * 1e3 if len(point.residual) > 1 else numpy.zeros(0)
+    residual = finder.currents(point)
+    envelope = -crystal.rm / (2 * crystal.lm) * residual[0]
+    nodes = inverse_c @ (residual[1:] * 1e-12) * 1e3 if len(residual) > 1 else numpy.zeros(0)
     return numpy.concatenate([[envelope], nodes])
 
 
@@ -38,9 +39,10 @@ def integrate(finder, crystal, x, inverse_c, log=print):
     finder.accept(point)
     history.append((time, point.extra["figures"].swing, point.extra["im"]))
     for _ in range(STEPS):
-        slope = rates(point, crystal, inverse_c)
+        slope = rates(finder, point, crystal, inverse_c)
         step = min(LONGEST, STEP_LNIM / max(abs(slope[0]), 1e-12))
         matrix, _ = newton.jacobian(finder.evaluate, point, finder.arrays(search.STEP), least=0.0)
+        matrix = finder.currents(point, matrix)
         scale = numpy.ones(len(x))
         scale[0] = -crystal.rm / (2 * crystal.lm)
         jacobian = numpy.vstack([scale[0] * matrix[0], inverse_c @ (matrix[1:] * 1e-12) * 1e3]) \
@@ -48,7 +50,7 @@ def integrate(finder, crystal, x, inverse_c, log=print):
         guess = point.x + step * slope
         for _ in range(3):
             trial = finder.evaluate(guess)
-            error = guess - point.x - step * rates(trial, crystal, inverse_c)
+            error = guess - point.x - step * rates(finder, trial, crystal, inverse_c)
             if numpy.all(numpy.abs(error) < numpy.array(finder.arrays(search.TOLERANCE))):
                 break
             guess = guess - numpy.linalg.solve(numpy.eye(len(x)) - step * jacobian, error)
@@ -88,13 +90,15 @@ def main():
     crystal = steady.Crystal(values["xtal_rm"], values["xtal_cm"], values["xtal_c0"], values["xtal_cl"])
     reltol = steady.RELTOL_CORNER.get(corner, steady.RELTOL)
     bench = steady.Bench(str(header), str(netlist), crystal, str(folder), reltol)
-    plan = search.plan(*bench.start())
+    levels, across, points, gain = bench.start()
+    plan = search.plan(levels, across, points, gain, bench.side.solved)
     finder = search.Search(bench, plan)
     x = finder.sort(finder.warm_up(im=START_IM))
     print(f"unknowns: Im {' '.join(plan.slow)}")
     base = finder.evaluate(x)
     finder.accept(base)
     matrix, _ = newton.jacobian(finder.evaluate, base, finder.arrays(search.STEP), least=0.0)
+    matrix = finder.currents(base, matrix)
     inverse_c = search.inverse_capacitance(finder, base, matrix)
     history = integrate(finder, crystal, x, inverse_c)
     settle, overshoot, least = figures(history)

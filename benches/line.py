@@ -1,40 +1,36 @@
-"""xo32k line bench: the steady search at VDD of 0.25 V and 0.5 V, each started from the root at the corner's VDD."""
+"""xo32k line bench: the steady search at VDD of 0.25 V and 0.5 V, each started from the corner's kept start."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from dromo import steady  # noqa: E402
-from steady import find, open_bench, start  # noqa: E402
+from steady import find, open_bench, start, tolerance, values  # noqa: E402
 
 SUPPLIES = (0.25, 0.5)
 
 
 def main():
-    bench, crystal = open_bench()
+    bench, crystal, corner = open_bench()
     plan = start(bench)
-    finder, root = find(bench, plan, "nominal")
-    if root is None:
-        print("line: no root at the corner's VDD, so no line figure")
-        return 0
-    frequencies = {}
+    found, spread = {}, {}
     for vdd in SUPPLIES:
         bench.alter(vdd=vdd)
-        finder.accept(root.point)
-        outcome = finder.run(x0=root.point.x, matrix=root.jacobian)
         label = f"vdd {vdd:g} V"
-        print(f"{label}: {outcome.evaluations} evaluations")
-        if outcome.root is None:
-            print(f"{label}: no root, so no line figure: {outcome.reason}")
+        finder, root = find(bench, plan, corner, label)
+        if root is None:
+            print(f"{label}: no line figure")
             return 0
-        frequencies[vdd] = crystal.frequency(outcome.root.figures.z1)
-        ppm = (frequencies[vdd] / steady.FREQUENCY - 1) * 1e6
-        print(f"f_ppm_{int(round(vdd * 100)):03d} = {ppm:.4g}")
-        print(f"swing_mvpp_{int(round(vdd * 100)):03d} = {outcome.root.figures.swing * 1e3:.4g}")
+        found[vdd] = values(root.figures, crystal)
+        spread[vdd] = tolerance(finder, root, crystal)
+        suffix = f"{int(round(vdd * 100)):03d}"
+        print(f"f_ppm_{suffix} = {found[vdd]['f_ppm']:.4g}")
+        print(f"swing_mvpp_{suffix} = {found[vdd]['swing_mvpp']:.4g}")
+        print(f"f_tol_ppm_{suffix} = {spread[vdd]['f_ppm']:.3g}")
     low, high = SUPPLIES
-    change = (frequencies[high] - frequencies[low]) / steady.FREQUENCY * 1e6 / (high - low)
+    change = (found[high]["f_ppm"] - found[low]["f_ppm"]) / (high - low)
     print(f"line_ppm_v = {abs(change):.4g}")
+    print(f"line_tol_ppm_v = {(spread[low]['f_ppm'] + spread[high]['f_ppm']) / (high - low):.3g}")
     print(f"evaluations = {bench.runs}")
     return 0
 

@@ -4,6 +4,8 @@ from dataclasses import dataclass, field
 
 import numpy
 
+from .periodic import mean_and_noise
+
 
 class SearchError(RuntimeError):
     """The search cannot go on: a column of the Jacobian is lost in the noise, or a step failed."""
@@ -11,11 +13,23 @@ class SearchError(RuntimeError):
 
 @dataclass
 class Point:
-    """One evaluation: the unknowns, the residuals, each residual's noise and whatever else it measured."""
+    """One evaluation: the unknowns, the residuals, each residual's noise and whatever else it measured.
+
+    cycles holds each residual's value in every measured cycle, a row each, where the evaluation
+    has them. error is each residual's absolute error, which the start phase and the tolerances
+    give and which the scatter over the cycles does not show.
+    """
     x: numpy.ndarray
     residual: numpy.ndarray
     noise: numpy.ndarray
     extra: dict = field(default_factory=dict)
+    cycles: numpy.ndarray = None
+    error: numpy.ndarray = None
+
+    def margin(self):
+        """How far from zero each residual can be and still count as zero."""
+        error = self.error if self.error is not None else 0.0
+        return 2 * self.noise + error
 
 
 @dataclass
@@ -27,9 +41,22 @@ class Result:
     reason: str = ""
 
 
+def difference_noise(base, point):
+    """The noise of each residual's change from base to point.
+
+    Where both points have their cycles, it is the noise of the cycle-by-cycle difference, in
+    which the errors common to two runs from one start (the start phase, the tolerances) cancel;
+    otherwise the larger of the two noises.
+    """
+    if base.cycles is not None and point.cycles is not None:
+        difference = numpy.asarray(point.cycles) - numpy.asarray(base.cycles)
+        return numpy.array([mean_and_noise(row)[1] for row in difference])
+    return numpy.maximum(base.noise, point.noise)
+
+
 def jacobian(evaluate, base, steps, least=3.0, names=None):
     """Forward-difference Jacobian around base; a column whose largest change is below least times
-    the noise of that residual fails. names label the unknowns in the failure."""
+    the noise of that change fails. names label the unknowns in the failure."""
     size = len(base.x)
     matrix = numpy.zeros((len(base.residual), size))
     points = []
@@ -39,10 +66,10 @@ def jacobian(evaluate, base, steps, least=3.0, names=None):
         point = evaluate(x)
         points.append(point)
         change = point.residual - base.residual
-        noise = numpy.maximum(numpy.maximum(base.noise, point.noise), 1e-300)
+        noise = numpy.maximum(difference_noise(base, point), 1e-300)
         if not numpy.max(numpy.abs(change) / noise) >= least:
             label = names[column] if names else f"column {column}"
-            raise SearchError(f"the Jacobian's column for {label} is below the residuals' noise "
+            raise SearchError(f"the Jacobian's column for {label} is below the noise of its change "
                               f"(largest change {numpy.max(numpy.abs(change) / noise):.2f} times the noise)")
         matrix[:, column] = change / steps[column]
     return matrix, points
@@ -64,7 +91,8 @@ def solve(evaluate, x0, steps, tolerance, limit, largest, floor, give_up=None, m
     None. limit counts every evaluation, the Jacobian's included. A matrix given is used in place
     of the first finite-difference Jacobian. accept(point, evaluate) is called with each point that
     the search moves to, the first included, and returns the point to go on from; it may evaluate
-    again through the counted evaluate that it is given.
+    again through the counted evaluate that it is given. A residual within twice its noise plus
+    its absolute error counts as zero.
     """
     result = Result()
     steps, tolerance, largest, floor = (numpy.asarray(v, dtype=float) for v in (steps, tolerance, largest, floor))
@@ -78,7 +106,8 @@ def solve(evaluate, x0, steps, tolerance, limit, largest, floor, give_up=None, m
         return point
 
     def size(point):
-        return float(numpy.linalg.norm(point.residual / numpy.maximum(point.noise, floor)))
+        error = point.error if point.error is not None else 0.0
+        return float(numpy.linalg.norm(point.residual / numpy.maximum(numpy.maximum(point.noise, error), floor)))
 
     try:
         point = counted(x0)
@@ -100,7 +129,7 @@ def solve(evaluate, x0, steps, tolerance, limit, largest, floor, give_up=None, m
                 step = -numpy.linalg.solve(matrix, point.residual)
             except numpy.linalg.LinAlgError:
                 raise SearchError("the Jacobian is singular") from None
-            if numpy.all(numpy.abs(step) <= tolerance) or numpy.all(numpy.abs(point.residual) <= 2 * point.noise):
+            if numpy.all(numpy.abs(step) <= tolerance) or numpy.all(numpy.abs(point.residual) <= point.margin()):
                 result.root, result.jacobian = point, matrix
                 return result
             step *= min(1.0, float(numpy.min(largest / numpy.maximum(numpy.abs(step), 1e-300))))
@@ -114,7 +143,8 @@ def solve(evaluate, x0, steps, tolerance, limit, largest, floor, give_up=None, m
                 step /= 4
                 trial = counted(point.x + step)
                 if size(trial) >= size(point):
-                    raise SearchError("no step along Newton's direction lowers the residuals")
+                    raise SearchError("no step along Newton's direction lowers the residuals; "
+                                      + standing(point, names))
             matrix = broyden(matrix, trial.x - point.x, trial.residual - point.residual)
             point, fresh = trial, False
             if accept:
@@ -122,6 +152,16 @@ def solve(evaluate, x0, steps, tolerance, limit, largest, floor, give_up=None, m
     except SearchError as error:
         result.reason = str(error)
         return result
+
+
+def standing(point, names=None):
+    """The residuals that are not yet zero at a point, each with its noise and absolute error."""
+    names = names or [f"residual {index}" for index in range(len(point.residual))]
+    error = point.error if point.error is not None else numpy.zeros(len(point.residual))
+    cells = [f"{name} {value:+.4g} (noise {noise:.2g}, error {own:.2g})"
+             for name, value, noise, own, margin in zip(names, point.residual, point.noise, error, point.margin())
+             if abs(value) > margin]
+    return "left: " + (", ".join(cells) if cells else "none")
 
 
 def damping(rates, slowest_rate):

@@ -13,7 +13,8 @@ from pathlib import Path
 
 import numpy
 
-from . import periodic
+from . import periodic, side as rf_side
+from .dcpath import bench_name, devices, pin_current, probe_vectors, probes
 from .ngspice import Session
 
 FREQUENCY = 32768.0
@@ -61,98 +62,6 @@ class Crystal:
             raise SystemExit(f"no crystal parameter {missing} in the environment")
 
 
-# DC PATHS
-def probes(netlist, cell, nodes):
-    """For each node, the device pins on it with a DC path: (instance path, pin, polarity).
-
-    A MOSFET gives pin d, s or b with polarity 1 for an nFET and -1 for a pFET; a resistor gives
-    pin r+ or r- with polarity 0. Capacitors carry no DC; any other device on one of the nodes fails.
-    """
-    wanted = {node.split(".")[-1].upper(): node for node in nodes}
-    found = {node: [] for node in nodes}
-    for name, model, pins in _devices(netlist, cell):
-        if not any(pin.upper() in wanted for pin in pins):
-            continue
-        kind = name[0].upper()
-        if kind == "C" or (model and "cap_mim" in model):
-            continue
-        if kind == "R":
-            for pin, role in zip(pins, ("r+", "r-")):
-                if pin.upper() in wanted:
-                    found[wanted[pin.upper()]].append((f"@r.x1.{name.lower()}", role, 0))
-            continue
-        if kind != "X" or not model or not re.search(r"__[np]fet_", model) or len(pins) != 4:
-            raise ValueError(f"{name}: a device on a slow node with no DC path that the search can read")
-        path = f"@m.x1.{name.lower()}.m{model.lower()}"
-        polarity = 1 if "__nfet_" in model else -1
-        for pin, role in zip(pins, "dgsb"):
-            if role != "g" and pin.upper() in wanted:
-                found[wanted[pin.upper()]].append((path, role, polarity))
-    return found
-
-
-def _devices(netlist, cell):
-    """(name, kit model or None, pins) of each device line of the cell."""
-    for line in _subckt_body(netlist, cell):
-        fields = line.split()
-        name = fields[0]
-        if name[0].upper() == "X":
-            model = next((f for f in fields[1:] if f.startswith("sky130_fd_pr__")), None)
-            if model is None:
-                raise ValueError(f"{name}: an instance of a cell that is not the kit's, so xo_top is not flat")
-            yield name, model, fields[1:fields.index(model)]
-        elif name[0].upper() in "RCLVID":
-            yield name, None, fields[1:3]
-        else:
-            raise ValueError(f"{name}: a device line that the search cannot read")
-
-
-def probe_vectors(entries):
-    """The device vectors that pin_current needs."""
-    vectors = set()
-    for path, role, _ in entries:
-        names = ("i",) if role.startswith("r") else ("id", "vds", "ibd", "ibs")
-        vectors |= {f"{path}[{name}]" for name in names}
-    return sorted(vectors)
-
-
-def pin_current(vectors, path, role, polarity):
-    """The DC current from a device's pin into its node. For either polarity ngspice gives id as
-    the channel's magnitude whatever the pins' order, vds with the polarity's sign, and ibd and
-    ibs as positive when their junction is forward-biased. A resistor's i flows from r+ to r-."""
-    if role == "r+":
-        return -vectors[f"{path}[i]"]
-    if role == "r-":
-        return vectors[f"{path}[i]"]
-    channel = vectors[f"{path}[id]"] * polarity * numpy.sign(vectors[f"{path}[vds]"])
-    drain, source = vectors[f"{path}[ibd]"], vectors[f"{path}[ibs]"]
-    if role == "d":
-        return -channel + polarity * drain
-    if role == "s":
-        return channel + polarity * source
-    return -polarity * (drain + source)
-
-
-def _subckt_body(netlist, cell):
-    lines, inside = [], False
-    for raw in netlist.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if inside and lines:
-                lines[-1] += " " + line[1:]
-            continue
-        word = line.split()[0].lower()
-        if word == ".subckt" and line.split()[1] == cell:
-            inside = True
-        elif word == ".ends" and inside:
-            return lines
-        elif inside:
-            lines.append(line)
-    raise ValueError(f"no subcircuit {cell} in the netlist")
-
-
 # DECK
 HOLD = 1e-3              # S, each hold's conductance while it presets its node
 # The transients' relative tolerance. At tt, Rnet read 0.50 Rm higher under ngspice's 1e-3 than
@@ -167,18 +76,17 @@ HOLD_SKIP = re.compile(r"^RBMRN\d+$")   # the bias resistor's inner nodes sit at
 def held_nodes(netlist, cell):
     """Every net of the cell that the warm start presets: all but the supplies and HOLD_SKIP."""
     nets = []
-    for _, _, pins in _devices(netlist, cell):
+    for _, _, pins, _ in devices(netlist, cell):
         for pin in pins:
             if pin.upper() not in ("VSS", "VDD", "VDD18", "0") and not HOLD_SKIP.match(pin.upper()) \
                     and pin.upper() not in (net.upper() for net in nets):
                 nets.append(pin)
-    ports = {"XIN": "xin", "XOUT": "xout"}
-    return [ports.get(net.upper(), f"x1.{net.lower()}") for net in nets]
+    return [bench_name(net) for net in nets]
 
 
-def deck(header, netlist, held, slow_probes):
+def deck(header, netlist, held, slow_probes, side):
     """The evaluation deck: xo_top with C0 and the pins, the motional current, a hold on every
-    held node and a current source on every held node.
+    held node, a current source on every held node and Rf's side copies.
 
     Each hold is a conductance to its own source that fades within nanoseconds of the start of a
     transient, so it presets its node for the initial operating point only. Changing a source
@@ -215,6 +123,8 @@ def deck(header, netlist, held, slow_probes):
     vectors = {f"v({node})" for node in held} | {"i(vdd)", "i(vdd18)"}
     for entries in slow_probes.values():
         vectors |= set(probe_vectors(entries))
+    lines += [""] + side.deck()
+    vectors |= set(side.vectors())
     lines.append(".save " + " ".join(sorted(vectors)))
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -222,7 +132,9 @@ def deck(header, netlist, held, slow_probes):
 
 @dataclass
 class Figures:
-    """What one evaluation measured over its last MEASURED cycles, and the state that it ended in."""
+    """What one evaluation measured over its last MEASURED cycles, and the state that it ended in.
+    Currents are in A and the side offsets in V, each with its noise and its value in each
+    measured cycle."""
     rnet_ratio: float
     rnet_noise: float
     currents: dict
@@ -237,9 +149,20 @@ class Figures:
     last: dict = field(default_factory=dict)       # each held node's mean over the last cycle
     alternation: float = 0.0                       # swing of even against odd cycles, over the mean
     swings: tuple = ()                             # XOUT's swing in each measured cycle
+    rnet_cycles: tuple = ()
+    current_cycles: dict = field(default_factory=dict)
+    side: dict = field(default_factory=dict)       # XIN and Rf's inner nets: offset at rest
+    side_noise: dict = field(default_factory=dict)
+    side_cycles: dict = field(default_factory=dict)
+    side_matrix: numpy.ndarray = None              # A/V, currents into the solved nodes per offset
+
+    @property
+    def i_total(self):
+        """The locked row's current: both rails together."""
+        return self.i_vdd + self.i_vdd18
 
 
-def figures(vectors, im, crystal, cycles, settle, slow_probes, nodes, phase=0.0):
+def figures(vectors, im, crystal, cycles, settle, slow_probes, nodes, side=None, phase=0.0):
     """Figures of one evaluation from its vectors (time and each saved vector), over the cycles
     after settle; Im is im cos(w t + phase)."""
     time = vectors["time"]
@@ -252,10 +175,11 @@ def figures(vectors, im, crystal, cycles, settle, slow_probes, nodes, phase=0.0)
     rnet_cycles = (crystal.rm + z_cycles.real) / crystal.rm
     rnet, rnet_noise = periodic.mean_and_noise(rnet_cycles)
     z1 = complex(z_cycles.mean())
-    currents, noise = {}, {}
+    currents, noise, current_cycles = {}, {}, {}
     for node, entries in slow_probes.items():
         total = numpy.zeros_like(time) + sum(pin_current(vectors, *entry) for entry in entries)
-        currents[node], noise[node] = periodic.mean_and_noise(last(periodic.cycle_means(time, total, PERIOD, cycles)))
+        current_cycles[node] = last(periodic.cycle_means(time, total, PERIOD, cycles))
+        currents[node], noise[node] = periodic.mean_and_noise(current_cycles[node])
     means, node_cycles, end, final = {}, {}, {}, {}
     for node in nodes:
         waveform = vectors[f"v({node})"]
@@ -269,8 +193,16 @@ def figures(vectors, im, crystal, cycles, settle, slow_probes, nodes, phase=0.0)
     alternation = float(abs(swings[0::2].mean() - swings[1::2].mean()) / swing)
     i_vdd = -float(last(periodic.cycle_means(time, vectors["i(vdd)"], PERIOD, cycles)).mean())
     i_vdd18 = -float(last(periodic.cycle_means(time, vectors["i(vdd18)"], PERIOD, cycles)).mean())
-    return Figures(float(rnet), float(rnet_noise), currents, noise, swing, i_vdd, i_vdd18, z1, means,
-                   node_cycles, end, final, alternation, tuple(float(value) for value in swings))
+    found = Figures(float(rnet), float(rnet_noise), currents, noise, swing, i_vdd, i_vdd18, z1, means,
+                    node_cycles, end, final, alternation, tuple(float(value) for value in swings),
+                    tuple(float(value) for value in rnet_cycles), current_cycles)
+    if side is not None:
+        offsets, found.side_matrix = rf_side.offsets(side, vectors, PERIOD, cycles)
+        for node, per_cycle in zip(side.solved, offsets):
+            found.side_cycles[node] = last(per_cycle)
+            found.side[node], found.side_noise[node] = (float(value) for value in
+                                                        periodic.mean_and_noise(found.side_cycles[node]))
+    return found
 
 
 # SESSION
@@ -285,8 +217,10 @@ class Bench:
         self.held = held_nodes(text, "xo_top")
         self.candidates = [node for node in self.held if node not in FAST]
         self.all_probes = probes(text, "xo_top", self.candidates)
+        self.side = rf_side.find(text, "xo_top")
         path = Path(folder).resolve() / "steady.sp"
-        path.write_text(deck(str(Path(header).resolve()), str(Path(netlist).resolve()), self.held, self.all_probes))
+        path.write_text(deck(str(Path(header).resolve()), str(Path(netlist).resolve()), self.held, self.all_probes,
+                             self.side))
         # The models write their parameter warnings to bsim4v5.out in the working folder.
         os.chdir(path.parent)
         self.session = Session(str(path), str(path.parent / "steady_ngspice.log"))
@@ -307,8 +241,9 @@ class Bench:
                 self.sources[name] = value
 
     def start(self):
-        """The zero-amplitude point: levels, the impedance across the pins, and each candidate's
-        driving-point resistance, capacitance and time constant."""
+        """The zero-amplitude point: levels, the impedance across the pins, each candidate's
+        driving-point resistance, capacitance and time constant, and the inverter's gain from XIN
+        to XOUT, all at the probing frequency."""
         self.alter(vimag=0.0, vhold=0.0)
         self.session.command("op")
         levels = {node: float(self.vector(f"v({node})")[0]) for node in self.held}
@@ -323,7 +258,10 @@ class Bench:
             self.session.command(f"alter iinj{index} acmag=0")
             frequency = self.session.complex_vector("frequency").real
             nodes[node] = driving_point(frequency, self.session.complex_vector(node), PROBE)
-        return levels, across, nodes
+            if node == "xin":
+                ratio = self.session.complex_vector("xout") / self.session.complex_vector("xin")
+                gain = float(numpy.interp(numpy.log(PROBE), numpy.log(frequency), numpy.abs(ratio)))
+        return levels, across, nodes, gain
 
     def run(self, im, state, cycles, settle, injections=None, phase=0.0):
         """One transient of cycles whole cycles with Im in cosine phase (plus phase), each held node
@@ -333,12 +271,11 @@ class Bench:
         vectors = {"time": self.session.vector("time")}
         for name in ("i(vdd)", "i(vdd18)") + tuple(f"v({node})" for node in self.held):
             vectors[name] = self.vector(name)
-        for entries in self.all_probes.values():
-            for vector in probe_vectors(entries):
-                if vector not in vectors:
-                    vectors[vector] = self.session.vector(vector)
-        return figures(vectors, im, self.crystal, cycles, settle, self.all_probes, self.held, phase)
-
+        wanted = [vector for entries in self.all_probes.values() for vector in probe_vectors(entries)]
+        for vector in wanted + self.side.vectors():
+            if vector not in vectors:
+                vectors[vector] = self.vector(vector)
+        return figures(vectors, im, self.crystal, cycles, settle, self.all_probes, self.held, self.side, phase)
 
     def transient(self, im, state, stop, injections=None, phase=0.0):
         if self.reltol and not self.tightened:

@@ -87,14 +87,19 @@ class Point:
 
 
 def pseudo_resistance(corner, level, folder, gmin=corners.GMIN):
-    """Small-signal resistance of Rf's two series pfets, 1 mV across them at the pins' DC level."""
-    rf = design.RF
+    """Small-signal resistance of Rf's two series pfets as the schematic writes them, with their
+    diffusion areas, at the pins' DC level.
+
+    It is read from the admittance at 1 mHz, where the devices' capacitance is negligible. An
+    operating point with 1 mV across reads the inner net only to ngspice's node tolerance, which
+    at ss_cold moved the figure by 16 % between gmin of 1e-18 and 1e-20.
+    """
     text = "\n".join([
         f"* rf at {corner}", corners.header(corner, gmin=gmin),
-        f"xa a mid mid mid sky130_fd_pr__pfet_01v8_lvt w={rf['width']} l={rf['length']}",
-        f"xb mid mid b mid sky130_fd_pr__pfet_01v8_lvt w={rf['width']} l={rf['length']}",
-        f"va a 0 {level + 0.5e-3}", f"vb b 0 {level - 0.5e-3}",
-        ".control", "op", "let rf = 1e-3 / (-i(va))", "print rf", ".endc", ".end"])
+        write(schematics.pseudo_resistor("rf", design.RF)),
+        "xrf a b mid rf",
+        f"va a 0 dc {level} ac 1", f"vb b 0 {level}",
+        ".control", "ac lin 1 1m 1m", "let rf = 1 / real(-i(va))", "print rf", ".endc", ".end"])
     return spice.figures(spice.run(text, folder), ["rf"])["rf"]
 
 

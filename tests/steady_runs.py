@@ -9,7 +9,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from dromo import corners, search, steady  # noqa: E402
+from dromo import corners, dcpath, search, steady  # noqa: E402
 
 CRYSTAL = steady.Crystal(35e3, 3.0e-15, 1.35e-12, 6.0e-12)
 
@@ -24,8 +24,28 @@ def standin(folder, netlist):
     """Figures of the linear stand-in from its zero-amplitude point."""
     figures = bench(folder, netlist).run(100e-9, None, 8, 4)
     return {"rnet_ratio": figures.rnet_ratio, "swing": figures.swing, "i_vdd": figures.i_vdd,
+            "i_vdd18": figures.i_vdd18, "i_total": figures.i_total,
             "frequency": CRYSTAL.frequency(figures.z1), "z1": [figures.z1.real, figures.z1.imag],
             "xin_current": figures.currents["xin"]}
+
+
+def side(folder, netlist):
+    """XIN where a long run leaves it, and where the side run puts its rest from runs that start
+    XIN off that level."""
+    test = bench(folder, netlist)
+    levels, *_ = test.start()
+    im, cycles = 100e-9, 300
+    full = test.run(im, levels, cycles, cycles - 6)
+    trend = full.node_cycles["xin"][-20:]
+    found = {"rest": full.means["xin"], "xout": full.means["xout"], "drift": float(trend[-1] - trend[0]) / 19,
+             "side_at_rest": full.side["xin"], "predicted": []}
+    for offset in (3e-3, -3e-3):
+        state = dict(full.end)
+        state["xin"] += offset
+        moved = test.run(im, state, 8, 2)
+        predicted = moved.node_cycles["xin"][2:] + moved.side_cycles["xin"]
+        found["predicted"].append([offset, float(moved.means["xin"] - full.means["xin"]), float(predicted.mean())])
+    return found
 
 
 def kcl(folder, netlist):
@@ -35,8 +55,8 @@ def kcl(folder, netlist):
     test.session.command("op")
     sums = {}
     for node, entries in test.all_probes.items():
-        vectors = {vector: test.session.vector(vector) for vector in steady.probe_vectors(entries)}
-        parts = [float(steady.pin_current(vectors, *entry)[0]) for entry in entries]
+        vectors = {vector: test.session.vector(vector) for vector in dcpath.probe_vectors(entries)}
+        parts = [float(dcpath.pin_current(vectors, *entry)[0]) for entry in entries]
         sums[node] = [sum(parts), max(abs(part) for part in parts)] if parts else [0.0, 0.0]
     return sums
 
@@ -77,5 +97,5 @@ def capacitance(folder, netlist):
 
 if __name__ == "__main__":
     mode, folder, netlist = sys.argv[1:4]
-    modes = {"standin": standin, "kcl": kcl, "phases": phases, "capacitance": capacitance}
+    modes = {"standin": standin, "kcl": kcl, "phases": phases, "capacitance": capacitance, "side": side}
     print(json.dumps(modes[mode](folder, netlist)))

@@ -13,6 +13,7 @@ from conftest import ROOT
 RUNS = ROOT / "tests" / "steady_runs.py"
 STANDIN = ROOT / "tests" / "cases" / "steady_linear_standin.spice"
 SLOW = ROOT / "tests" / "cases" / "steady_slow_standin.spice"
+RF = ROOT / "tests" / "cases" / "steady_rf_standin.spice"
 
 
 def run(mode, folder, netlist):
@@ -53,6 +54,32 @@ def test_figures_of_the_linear_standin_by_hand(tmp_path):
     expected = crystal.fs - z1.imag / (4 * math.pi * crystal.lm)
     assert (found["frequency"] - expected) / 32768 == pytest.approx(0, abs=0.05e-6)
     assert abs(found["xin_current"]) < 1e-11
+
+
+def test_both_rails_count_once_each(tmp_path):
+    # 0.3 V over 3 Mohm and 1.8 V over 60 Mohm: 100 nA and 30 nA, so 130 nA in all; VDD alone
+    # would read 100, VDD18 alone 30, and either counted twice 230 or 160
+    found = run("standin", tmp_path, STANDIN)
+    assert found["i_vdd"] == pytest.approx(100e-9, rel=1e-6)
+    assert found["i_vdd18"] == pytest.approx(30e-9, rel=1e-6)
+    assert found["i_total"] == pytest.approx(130e-9, rel=1e-6)
+
+
+def test_side_run_against_a_full_run(tmp_path):
+    found = run("side", tmp_path, RF)
+
+    # 300 cycles leave XIN settled about 10 mV above XOUT's mean, which the unequal devices of Rf
+    # rectify, and the side run puts its rest there
+    assert abs(found["drift"]) < 0.02e-3
+    assert found["rest"] - found["xout"] > 5e-3
+    assert abs(found["side_at_rest"]) < 0.05e-3
+
+    # started 3 mV above and below, XIN is still about that far off during the measured cycles,
+    # and its mean plus the side run's offset lands on the rest within a quarter of the offset;
+    # one linear step from Rf's exponential law fell 16 to 20 % short on both sides
+    for offset, off, predicted in found["predicted"]:
+        assert off == pytest.approx(offset, rel=0.3)
+        assert predicted == pytest.approx(found["rest"], abs=0.25 * abs(offset))
 
 
 def test_inverse_capacitance_of_one_slow_node(tmp_path):

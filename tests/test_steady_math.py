@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from dromo import newton, periodic, search, steady
+from dromo import dcpath, newton, periodic, search, steady
 from dromo.newton import SearchError
 
 PERIOD = steady.PERIOD
@@ -190,20 +190,20 @@ PFET = "@m.x1.xp.msky130_fd_pr__pfet_01v8"
 
 
 def test_probes_and_held_nodes():
-    found = steady.probes(NETLIST, "xo_top", ["x1.d", "x1.s", "x1.b", "x1.g", "x1.nw", "x1.q1", "xout"])
+    found = dcpath.probes(NETLIST, "xo_top", ["x1.d", "x1.s", "x1.b", "x1.g", "x1.nw", "x1.q1", "xout"])
     assert found == {"x1.d": [(NFET, "d", 1), (PFET, "d", -1)], "x1.s": [(NFET, "s", 1)],
                      "x1.b": [(NFET, "b", 1)], "x1.g": [], "x1.nw": [(PFET, "b", -1)],
                      "x1.q1": [("@r.x1.r1", "r+", 0)], "xout": [("@r.x1.r1", "r-", 0)]}
 
     # 1 nA from r+ to r- leaves the r+ node
     vectors = {"@r.x1.r1[i]": numpy.array([1e-9])}
-    assert [steady.pin_current(vectors, "@r.x1.r1", role, 0)[0] for role in ("r+", "r-")] == [-1e-9, 1e-9]
+    assert [dcpath.pin_current(vectors, "@r.x1.r1", role, 0)[0] for role in ("r+", "r-")] == [-1e-9, 1e-9]
 
     for line, message in [("D1 D VSS diode", "D1"), ("XS D G mycell", "not flat"), ("E1 D 0 G 0 2", "E1")]:
         with pytest.raises(ValueError, match=message):
-            steady.probes(NETLIST.replace(".ends", line + "\n.ends"), "xo_top", ["x1.d"])
+            dcpath.probes(NETLIST.replace(".ends", line + "\n.ends"), "xo_top", ["x1.d"])
     with pytest.raises(ValueError, match="xo_core"):
-        steady.probes(NETLIST, "xo_core", ["x1.d"])
+        dcpath.probes(NETLIST, "xo_core", ["x1.d"])
 
     assert steady.held_nodes(NETLIST, "xo_top") == [
         "x1.d", "x1.g", "x1.s", "x1.b", "x1.nw", "x1.bp", "x1.rbmrn", "xout", "xin", "x1.q1"]
@@ -219,7 +219,7 @@ def test_pin_current(polarity, drain_high):
     ibd, ibs = (5e-12, 7e-12) if drain_high else (7e-12, 5e-12)
     values = dict(id=2e-6, vds=polarity * (0.4 if drain_high else -0.4), ibd=ibd, ibs=ibs)
     vectors = {f"{path}[{name}]": numpy.array([value]) for name, value in values.items()}
-    drain, source, body = (steady.pin_current(vectors, path, role, polarity)[0] for role in "dsb")
+    drain, source, body = (dcpath.pin_current(vectors, path, role, polarity)[0] for role in "dsb")
     high, low = (drain, source) if drain_high else (source, drain)
 
     # nFET -1.999995 uA, 2.000007 uA, -12 pA and pFET -2.000005 uA, 1.999993 uA, 12 pA
@@ -280,3 +280,137 @@ def test_plan_limits_and_special_nodes():
     assert plan({"xout": -100.0}).settle == steady.SETTLE_LEAST
     assert plan({"x1.rbrs": 100.0}).slow == [] and plan({"x1.rbrs": 100.0}).settle == steady.SETTLE_LEAST
     assert plan({"x1.nbx": 100.0}).slow == ["x1.nbx"]
+
+
+# COLUMNS AGAINST THE NOISE OF A DIFFERENCE
+def cycled(function, ripple=0.0, noise=0.0, error=None, seed=20261223):
+    """A stand-in whose residuals come in six cycles: the function, a ripple common to every run
+    (as a start phase gives), and noise of its own for each run from fixed seeds."""
+    generator = numpy.random.default_rng(seed)
+
+    def evaluate(x):
+        value = numpy.atleast_1d(numpy.asarray(function(x), dtype=float))
+        cycles = value[:, None] + ripple * numpy.cos(numpy.arange(6))[None, :] \
+            + noise * generator.standard_normal((len(value), 6))
+        found = [periodic.mean_and_noise(row) for row in cycles]
+        return newton.Point(x.copy(), numpy.array([mean for mean, _ in found]),
+                            numpy.array([spread for _, spread in found]), {}, cycles, error)
+    return evaluate
+
+
+def small(x):
+    return 1e-3 * (LINEAR @ x - [3.0, 5.0])   # root (0.8, 1.4), columns of 1 to 3e-3 a unit step
+
+
+def test_a_common_error_larger_than_the_columns_still_converges():
+    # a ripple of 0.02 and an offset of 0.01 common to every run, against changes of 1e-3 to 3e-3
+    offset = numpy.array([0.01, -0.01])
+    error = numpy.abs(offset) + 0.02
+    evaluate = cycled(lambda x: small(x) + offset, ripple=0.02, noise=1e-6, error=error)
+    result = newton.solve(evaluate, [100.0, -100.0], [1.0, 1.0], [1e-3, 1e-3], 40, [1e3, 1e3], [1e-9, 1e-9])
+    assert result.root is not None, result.reason
+
+    # the root lies within the common error's reach of the true one: A^-1 times the error
+    reach = numpy.abs(numpy.linalg.inv(1e-3 * LINEAR)) @ error
+    assert numpy.all(numpy.abs(result.root.x - [0.8, 1.4]) <= reach)
+
+    # judged against each run's own scatter, which holds the ripple, the same columns fail
+    plain = cycled(lambda x: small(x) + offset, ripple=0.02, noise=1e-6)
+    base = plain(numpy.zeros(2))
+    base.cycles = None
+    with pytest.raises(SearchError, match="column 0"):
+        newton.jacobian(lambda x: without_cycles(plain(x)), base, [1.0, 1.0])
+
+
+def without_cycles(point):
+    point.cycles = None
+    return point
+
+
+@pytest.mark.parametrize("factor, fails", [(0.99, True), (1.01, False)])
+def test_a_column_just_below_the_difference_noise_fails(factor, fails):
+    noise = 1e-3
+    draws = numpy.random.default_rng(20261223).standard_normal((2, 1, 6)) * noise
+    difference = draws[1, 0] - draws[0, 0]
+    spread = periodic.mean_and_noise(difference)[1]
+
+    # the change from base to step is the slope plus the mean of the two runs' own noise
+    slope = factor * 3.0 * spread - difference.mean()
+    evaluate = cycled(lambda x: slope * x, noise=noise)
+    base = evaluate(numpy.zeros(1))
+    if fails:
+        with pytest.raises(SearchError, match="below the noise of its change"):
+            newton.jacobian(evaluate, base, [1.0])
+    else:
+        matrix, _ = newton.jacobian(evaluate, base, [1.0])
+        assert matrix[0, 0] == pytest.approx(3.03 * spread)
+
+
+def test_margin_and_standing():
+    point = newton.Point(numpy.zeros(2), numpy.array([0.5, 0.001]), numpy.array([0.01, 0.01]), {},
+                         error=numpy.array([0.1, 0.0]))
+    assert numpy.allclose(point.margin(), [0.12, 0.02])
+    assert newton.standing(point, ["Im", "xin"]) == "left: Im +0.5 (noise 0.01, error 0.1)"
+    point.residual = numpy.array([0.05, -0.03])
+    assert newton.standing(point, ["Im", "xin"]) == "left: xin -0.03 (noise 0.01, error 0)"
+    assert newton.standing(newton.Point(numpy.zeros(1), numpy.zeros(1), numpy.ones(1))) == "left: none"
+
+
+# BRACKET
+@pytest.mark.parametrize("points, kind", [
+    ([(100e-9, -2.0, 0.01), (2e-6, -0.3, 0.01)], "negative"),
+    ([(2e-6, -0.3, 0.01), (100e-9, -2.0, 0.01)], "negative"),
+    ([(100e-9, 0.4, 0.01), (5e-9, 0.2, 0.01)], "positive"),
+    ([(5e-9, 0.2, 0.01), (100e-9, 0.4, 0.01)], "positive"),
+    ([(100e-9, -2.0, 0.01), (2e-6, 0.3, 0.01)], None),
+    ([(2e-6, 0.3, 0.01), (100e-9, -2.0, 0.01)], None),
+    ([(100e-9, -0.009, 0.01), (2e-6, -0.3, 0.01)], None),
+    ([(100e-9, -0.011, 0.01), (2e-6, -0.3, 0.01)], "negative"),
+])
+def test_bracket(points, kind):
+    reason = search.bracket_reason(points)
+    if kind is None:
+        assert reason is None
+    else:
+        assert f"stays {kind}" in reason
+        assert reason.index("5 nA" if kind == "positive" else "100 nA") < reason.index(
+            "100 nA" if kind == "positive" else "2e+03 nA")
+
+
+# SIDE NODES AS CURRENTS
+class Sided:
+    def __init__(self, matrix):
+        self.side = {"xin": 0.035, "x1.crfmid": 0.02}
+        self.side_matrix = numpy.array(matrix)
+
+
+SIDE_MATRIX = [[-1.2e-10, 1.16e-10], [1.2e-10, -1.41e-10]]
+
+
+def test_side_residuals_as_currents():
+    plan = search.Plan(["xin", "x1.bp"], 16, {}, 0j, {}, side=("xin", "x1.crfmid"))
+    finder = search.Search(None, plan, log=None)
+    point = newton.Point(numpy.zeros(3), numpy.array([0.1, 35.0, 7.0]), numpy.ones(3),
+                         {"figures": Sided(SIDE_MATRIX)})
+
+    # with the inner net at rest: -1.2e-10 - 1.16e-10 * 1.2e-10 / -1.41e-10 = -2.1277e-11 A/V,
+    # so 35 mV off is 0.7447 pA into XIN; BP's row stays in pA
+    assert numpy.allclose(finder.currents(point), [0.1, 0.74468, 7.0], rtol=1e-4)
+    jacobian = numpy.array([[1.0, 2.0, 3.0], [-11.0, -12.0, 0.5], [4.0, 5.0, 6.0]])
+    assert numpy.allclose(finder.currents(point, jacobian)[1], 0.021277 * jacobian[1], rtol=1e-4)
+
+    # both solved nets unknown: the whole conductance block, 1e9 pA per mV per A/V
+    plan.slow = ["xin", "x1.crfmid"]
+    rows = finder.to_current(point)
+    assert numpy.allclose(rows, -numpy.array(SIDE_MATRIX) * 1e9)
+
+
+def test_steps_of_xin_over_the_gain():
+    plan = search.Plan(["xin", "x1.bp"], 16, {}, 0j, {}, gain=12.0, side=("xin",))
+    finder = search.Search(None, plan, log=None)
+    assert finder.arrays(search.STEP) == [0.15, 0.25, 3.0]
+    assert finder.arrays(search.TOLERANCE) == pytest.approx([0.005, 0.025, 0.3])
+    assert finder.arrays(search.LARGEST) == [0.7, 40.0, 40.0]
+    assert finder.arrays(search.FLOOR) == [0.005, 0.01, 0.01]
+    plan.gain = 0.5
+    assert finder.arrays(search.STEP)[1] == 3.0
