@@ -24,26 +24,29 @@ cpin_in xin 0 {xtal_cpin}
 cpin_out xout 0 {xtal_cpin}
 
 .control
-op
-let i_vdd_absent_na = -i(vdd) * 1e9
-let i_vdd_na = i_vdd_absent_na
-let celsius = v(celsius)
-print i_vdd_absent_na celsius
+* before any analysis, so that these stay in the const plot that every later plot sees
 let step = period / 32
 let up = before * period
 let stop = (before + ramp) * period
+op
+let i_vdd_absent_na = -i(vdd) * 1e9
+let celsius = v(celsius)
+print i_vdd_absent_na celsius
 if celsius > hot
   tran $&step $&stop
   let i_vdd = -i(vdd)
   meas tran i_ramping avg i_vdd from=$&up to=$&stop
   let i_vdd_ramp_na = i_ramping * 1e9
-  if i_vdd_ramp_na > i_vdd_na
-    let i_vdd_na = i_vdd_ramp_na
+  let i_vdd_na = i_vdd_ramp_na
+  if op1.i_vdd_absent_na > i_vdd_na
+    let i_vdd_na = op1.i_vdd_absent_na
   end
   let pg_end = v(x1.pg)[length(v(x1.pg)) - 1]
-  print i_vdd_ramp_na pg_end
+  print i_vdd_ramp_na pg_end i_vdd_na
+else
+  let i_vdd_na = i_vdd_absent_na
+  print i_vdd_na
 end
-print i_vdd_na
 .endc
 
 .end

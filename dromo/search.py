@@ -210,9 +210,11 @@ class Search:
 
     def warm_up(self, cycles=WARM, im=None):
         """From the zero-amplitude point, Im in sine phase for some cycles: the state that the search
-        starts from, and its x."""
+        starts from, and its x. The holds start every net at the plan's levels, because a
+        transient's own operating point can put a net that only a pseudo-resistor reaches at
+        another of its DC solutions (191 V on a stand-in's XIN)."""
         im = im or SWING_GUESS / abs(self.plan.across)
-        self.base = self.bench.run(im, None, cycles, cycles - MEASURED, phase=-math.pi / 2)
+        self.base = self.bench.run(im, self.plan.levels, cycles, cycles - MEASURED, phase=-math.pi / 2)
         return numpy.array([math.log(im * 1e9)] + [self.base.means[node] * 1e3 for node in self.plan.slow])
 
     def resume(self, kept):
