@@ -3,7 +3,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all build spice gds test rules signoff clean
+CORNERS := tt ss_cold ff_hot
+
+.PHONY: all build spice gds test rules signoff kept clean
 
 all: build
 
@@ -29,6 +31,12 @@ rules: $(VENV)/installed
 
 signoff: build
 	$(SIGNOFF) run signoff/xo32k.toml
+
+# The steady search's kept starts in tests/cases, one a corner; make -j2 kept runs two at once.
+kept: $(addprefix kept-,$(CORNERS))
+
+kept-%: spice
+	$(PY) -m dromo.kept $*
 
 clean:
 	rm -rf build

@@ -53,7 +53,7 @@ def find(bench, plan, corner, label="steady"):
             levels = ", ".join(f"{node} {last.means[node] * 1e3:.1f} mV" for node in LEVELS if node in last.means)
             print(f"{label}: last run at Im {outcome.last.extra['im'] * 1e9:.3g} nA, "
                   f"swing {last.swing * 1e3:.1f} mV, Rnet/Rm {last.rnet_ratio:.3g}; means {levels}")
-            print(f"{label}: {newton.standing(outcome.last, finder.names)}")
+            print(f"{label}: {newton.standing(outcome.last, finder.residuals)}")
         return finder, None
     return finder, outcome.root
 
@@ -71,7 +71,7 @@ def tolerance(finder, root, crystal):
     sine = finder.from_sine(root)
     own, other = values(root.figures, crystal), values(sine.extra["figures"], crystal)
     print("absolute error of the residuals: " + ", ".join(
-        f"{name} {value:.3g}" for name, value in zip(finder.names, finder.error)))
+        f"{name} {value:.3g}" for name, value in zip(finder.residuals, finder.error)))
     return {name: abs(other[name] - own[name]) for name in own}
 
 
@@ -99,7 +99,8 @@ def damping(finder, root, crystal, plan):
     finder.accept(root.point)
     base = finder.evaluate(root.point.x)
     finder.accept(base)
-    matrix, _ = newton.jacobian(finder.evaluate, base, finder.arrays(search.STEP), names=finder.names)
+    matrix, _ = newton.jacobian(finder.evaluate, base, finder.arrays(search.STEP), names=finder.names,
+                                residuals=finder.residuals)
     matrix = finder.currents(base, matrix)
     inverse_c = search.inverse_capacitance(finder, base, matrix)
     rates = search.rate_matrix(matrix, inverse_c, crystal.rm, crystal.lm)

@@ -5,7 +5,9 @@ Three reviewers read the plan of xo32k before any design work, and two more roun
 first landing. This table keeps each of their findings in our own words, with its number from
 the plan's review, what we did about it and what now covers it. Cases that we found ourselves
 follow from number 32. An entry of "not built yet" means that no test or run covers the case
-today, and the matching row stands in ``signoff/pending``.
+today, and the matching row stands in ``signoff/pending``. The third and fourth reviews of the
+landed design numbered their findings from 32 as well, so they have a table of their own at the
+end, with R before the review's number.
 
 .. list-table::
    :header-rows: 1
@@ -215,9 +217,10 @@ today, and the matching row stands in ``signoff/pending``.
    * - 28
      - ngspice's default gmin sets the slow levels.
      - high
-     - Every study deck and bench runs at gmin 1e-18 S. At ss_cold BN moves by 1.4 uV and Rf by 1.0
-       % between 1e-20 and 1e-18 (the levels of ``tests/test_gmin.py``), while the default 1e-12 moves BN by 8.6 mV and reads Rf at 1.5e12
-       instead of 5.5e12 ohm.
+     - Every study deck and bench runs at gmin 1e-18 S. At ss_cold BN moves by 1.4 uV and Rf by 0.9
+       % between 1e-20 and 1e-18 (the levels of ``tests/test_gmin.py``), while the default 1e-12
+       moves BN by 8.6 mV and reads Rf at 2.0e12 instead of 9.3e13 ohm. Rf is read from its
+       admittance with its drawn diffusion areas (case 58).
      - ``tests/test_gmin.py``
    * - 29
      - A servo that senses XIN's DC has Rf's lag in its loop.
@@ -444,3 +447,89 @@ today, and the matching row stands in ``signoff/pending``.
      - The bench uses KLU and sets the reltol after the operating point. ss_cold runs under
        ngspice's 1e-3, which at tt moved Rnet by 0.5 Rm against 1e-5.
      - ``benches/steady.py`` (its reltol line)
+   * - 58
+     - Found while the study's Rf deck was redone with the drawn diffusion areas. An operating
+       point with 1 mV across Rf reads the inner net only to ngspice's node tolerance, and at
+       ss_cold Rf moved from 8.3e13 to 7.1e13 ohm between gmin of 1e-20 and 1e-18, so the gmin test
+       failed.
+     - medium
+     - Fixed. The deck reads Rf from its admittance at 1 mHz, which stays within 0.6 % from gmin
+       of 1e-16 to 1e-22 and under tight tolerances: 9.3e13 ohm at ss_cold.
+     - ``tests/test_gmin.py``; ``python -m study.tables``, table Slow loops
+   * - 59
+     - Found while the side run was built. A transient in libngspice 45 that saves the currents of
+       two resistors ends in a segmentation fault, while batch ngspice runs the same deck.
+     - low
+     - Worked round in the side run, which takes a resistor's current from the voltage across its
+       copy. xo_top's Rf has no resistor.
+     - ``tests/test_steady_bench.py`` (the linear stand-in, whose path across the pins is a
+       resistor)
+   * - 60
+     - Found in the phase test at tt with the side run in place. Copies of Rf driven straight by
+       ideal sources stopped the transient where the holds release a 140 mV preset, with a time
+       step of 6e-19 s on a follower's branch.
+     - medium
+     - Fixed. Each copy's net is driven through 1 kohm, which with a few fF lags by picoseconds.
+     - ``tests/test_steady_bench.py`` (phase test)
+   * - 61
+     - Found on the Rf stand-in. The transient's own operating point put XIN and Rf's inner net at
+       191 V, another DC solution of a net that only a pseudo-resistor reaches, where ngspice's
+       ``op`` gives 150 mV.
+     - medium
+     - Fixed. The warm-up of a search without a kept start holds every net at the ``op`` levels,
+       and the side test starts from them too.
+     - ``tests/test_steady_bench.py`` (side run against a full run)
+
+Third and fourth reviews
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R33
+     - XIN's DC current at ss_cold is femtoamperes, because Rf with its drawn diffusion areas is
+       far above the study's figure, so the search could not move XIN on it and stopped while
+       XIN still drifted.
+     - high
+     - The search takes XIN's residual, and that of Rf's inner net, from a side run: copies of Rf's
+       devices in the same transient, driven through followers by XIN, XOUT and the inner net, one
+       copy as it is and one with each of XIN and the inner net 1 mV up. Their DC currents in each
+       measured cycle give the offset at which XIN would carry none, and that offset in mV is the
+       residual. The study reads Rf with the drawn areas: 9.3e13 ohm at ss_cold, a lag of 981 s
+       against 10.5 pF.
+     - ``tests/test_steady_bench.py`` (side run against a 300-cycle run of
+       ``tests/cases/steady_rf_standin.spice``, whose unequal devices rest XIN 9.7 mV above XOUT's
+       mean); ``tests/test_side.py``; ``python -m study.tables``, table Slow loops; the steady
+       bench at ss_cold
+   * - R34, R38
+     - The search stopped short of a root on columns judged against noise that the base and the
+       stepped run share, and XIN's 3 mV step moved XOUT by 70 to 190 mV.
+     - high
+     - Each column is judged against the noise of the cycle-by-cycle difference of the base and
+       stepped runs. The absolute error of each residual, from a sine start at the search's first
+       point, enters the convergence test, and each printed figure carries its change to the root
+       found again from a sine start. XIN's step is 3 mV over the inverter's gain at 522 Hz.
+     - ``tests/test_steady_math.py`` (a common error larger than the columns still converges; a
+       column at 0.99 and 1.01 of three times the difference noise); the steady bench at tt
+   * - R35
+     - i_total_na counted I(VDD) alone, about 13 % low at ff_hot.
+     - high
+     - Fixed. The steady bench prints I(VDD) plus I(VDD18) as i_total_na, with i_vdd_na and
+       i_vdd18_na beside it.
+     - ``tests/test_steady_bench.py`` (100 nA and 30 nA on the two rails of the linear stand-in
+       give 130 nA); the steady bench
+   * - R40
+     - The CI budget fails before extraction.
+     - high
+     - Each search starts from a start kept for its corner in ``tests/cases``, written by
+       ``python -m dromo.kept``. The line bench searches at 0.25 V and 0.5 V only. A search first
+       runs Im at 20 times or a twentieth of its start and stops without a figure if Rnet keeps its
+       sign. The power-up bench is an operating point with VDD18 at 0, plus a 10-cycle ramp at
+       the hot corner. One steady evaluation with xo_core and xo_regulator extracted was timed.
+     - ``doc/ci_time.md``

@@ -2,8 +2,9 @@
 
     .venv/bin/python -m dromo.kept CORNER [--fresh]
 
-A kept start is where the last search at the corner stopped: its root, or the point that it
-stood on when it found none. It is a start, never a result, and a stale one only costs evaluations.
+A kept start is the root of the last search at the corner or, where it found none, the first
+point that it stood on after its start. It is a start, never a result, and a stale one only
+costs evaluations.
 The command searches from the kept start (from the zero-amplitude point with --fresh) on
 build/spice/xo_top.spice and writes the file again.
 """
@@ -50,8 +51,9 @@ def read(corner, folder=FOLDER):
 
 
 def record(corner, finder, outcome, commit=""):
-    """What a search leaves to start from: the root's point and Jacobian, or the last point."""
-    point = outcome.root.point if outcome.root else outcome.last
+    """What a search leaves to start from: the root's point and Jacobian or, without a root, its
+    first standing point, which a search that wandered does not carry off."""
+    point = outcome.root.point if outcome.root else (outcome.first or outcome.last)
     if point is None:
         raise KeptError("the search stopped before its first evaluation, so there is nothing to keep")
     figures = point.extra["figures"]

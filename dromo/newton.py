@@ -54,9 +54,10 @@ def difference_noise(base, point):
     return numpy.maximum(base.noise, point.noise)
 
 
-def jacobian(evaluate, base, steps, least=3.0, names=None):
+def jacobian(evaluate, base, steps, least=3.0, names=None, residuals=None):
     """Forward-difference Jacobian around base; a column whose largest change is below least times
-    the noise of that change fails. names label the unknowns in the failure."""
+    the noise of that change fails. names label the unknowns in the failure, and residuals the
+    residuals, where they differ."""
     size = len(base.x)
     matrix = numpy.zeros((len(base.residual), size))
     points = []
@@ -67,10 +68,15 @@ def jacobian(evaluate, base, steps, least=3.0, names=None):
         points.append(point)
         change = point.residual - base.residual
         noise = numpy.maximum(difference_noise(base, point), 1e-300)
-        if not numpy.max(numpy.abs(change) / noise) >= least:
+        ratio = numpy.abs(change) / noise
+        if not numpy.max(ratio) >= least:
             label = names[column] if names else f"column {column}"
+            row = int(numpy.argmax(ratio))
+            labels = residuals or names
+            residual = labels[row] if labels else f"residual {row}"
             raise SearchError(f"the Jacobian's column for {label} is below the noise of its change "
-                              f"(largest change {numpy.max(numpy.abs(change) / noise):.2f} times the noise)")
+                              f"(largest change {ratio[row]:.2f} times the noise, {change[row]:+.3g} against "
+                              f"{noise[row]:.3g} in the residual of {residual})")
         matrix[:, column] = change / steps[column]
     return matrix, points
 
@@ -81,7 +87,7 @@ def broyden(matrix, step, change):
 
 
 def solve(evaluate, x0, steps, tolerance, limit, largest, floor, give_up=None, matrix=None, accept=None,
-          names=None):
+          names=None, residuals=None):
     """Newton's method with a finite-difference Jacobian and Broyden updates.
 
     evaluate(x) returns a Point. tolerance is the step of each unknown below which it counts as
@@ -119,7 +125,7 @@ def solve(evaluate, x0, steps, tolerance, limit, largest, floor, give_up=None, m
             return result
         fresh = matrix is None
         if fresh:
-            matrix, _ = jacobian(counted, point, steps, names=names)
+            matrix, _ = jacobian(counted, point, steps, names=names, residuals=residuals)
         while True:
             reason = give_up(point) if give_up else None
             if reason:
@@ -136,7 +142,7 @@ def solve(evaluate, x0, steps, tolerance, limit, largest, floor, give_up=None, m
             trial = counted(point.x + step)
             if size(trial) >= size(point) and not fresh:
                 # A Broyden matrix that led astray: take a fresh one at the better point.
-                matrix, _ = jacobian(counted, point, steps, names=names)
+                matrix, _ = jacobian(counted, point, steps, names=names, residuals=residuals)
                 fresh = True
                 continue
             if size(trial) >= size(point):
@@ -144,7 +150,7 @@ def solve(evaluate, x0, steps, tolerance, limit, largest, floor, give_up=None, m
                 trial = counted(point.x + step)
                 if size(trial) >= size(point):
                     raise SearchError("no step along Newton's direction lowers the residuals; "
-                                      + standing(point, names))
+                                      + standing(point, residuals or names))
             matrix = broyden(matrix, trial.x - point.x, trial.residual - point.residual)
             point, fresh = trial, False
             if accept:

@@ -78,6 +78,7 @@ class Outcome:
     evaluations: int = 0
     history: list = field(default_factory=list)
     last: newton.Point = None        # the point that the search stood on when it stopped
+    first: newton.Point = None       # the first point that it stood on
 
 
 @dataclass
@@ -118,6 +119,7 @@ class Search:
         self.error = None
         self.checked = False
         self.standing = None             # the point that the search stands on
+        self.first = None                # the first point that it stood on
 
     @property
     def cycles(self):
@@ -126,6 +128,10 @@ class Search:
     @property
     def names(self):
         return ["Im"] + self.plan.slow
+
+    @property
+    def residuals(self):
+        return ["Rnet"] + self.plan.slow
 
     def state(self, x):
         state = dict(self.base.end)
@@ -172,6 +178,7 @@ class Search:
             return point
         again = evaluate(point.x)
         self.standing = again
+        self.first = self.first or again
         if not self.checked:
             self.checked = True
             sine = self.evaluate(point.x, phase=SINE)
@@ -179,7 +186,7 @@ class Search:
             again.error = self.error
             if self.log:
                 self.log("absolute error from a sine start: " + ", ".join(
-                    f"{name} {value:.3g}" for name, value in zip(self.names, self.error)))
+                    f"{name} {value:.3g}" for name, value in zip(self.residuals, self.error)))
             reason = self.bracket(again)
             if reason:
                 raise newton.SearchError(reason)
@@ -284,9 +291,10 @@ class Search:
                          f"{'unknown' if node in self.plan.slow else 'settles'}")
         result = newton.solve(self.evaluate, x0, self.arrays(STEP), self.arrays(TOLERANCE), limit,
                               self.arrays(LARGEST), self.arrays(FLOOR), give_up=self.give_up, matrix=matrix,
-                              accept=self.accept, names=self.names)
+                              accept=self.accept, names=self.names, residuals=self.residuals)
         outcome = Outcome(reason=result.reason, evaluations=result.evaluations + warm, history=result.history)
         outcome.last = self.standing or (result.history[-1] if result.history else None)
+        outcome.first = self.first
         if result.root is not None:
             point = result.root
             outcome.root = Root(point, result.jacobian, self.state(point.x), result.evaluations,

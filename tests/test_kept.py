@@ -17,7 +17,7 @@ class Figures:
 def outcome(root):
     point = newton.Point(numpy.array([math.log(250.0), 140.0]), numpy.zeros(2), numpy.ones(2),
                          {"figures": Figures(), "im": 250e-9})
-    found = search.Outcome(reason="" if root else "no root: Rnet stays negative", last=point)
+    found = search.Outcome(reason="" if root else "no root: Rnet stays negative", last=point, first=point)
     if root:
         found.root = search.Root(point, numpy.array([[2.0, 0.1], [0.3, -4.0]]), {}, 6, point.extra["figures"])
     return found
@@ -59,6 +59,17 @@ def test_a_missing_or_garbled_start_fails(tmp_path):
     kept.path("tt", tmp_path).write_text(json.dumps(record))
     with pytest.raises(KeptError, match="no last"):
         kept.read("tt", tmp_path)
+
+
+def test_a_rootless_search_keeps_its_first_standing_point():
+    found = outcome(False)
+    wandered = newton.Point(numpy.array([math.log(1500.0), 190.0]), numpy.zeros(2), numpy.ones(2),
+                            {"figures": Figures(), "im": 1500e-9})
+    found.last = wandered
+    record = kept.record("tt", Finder(), found)
+    assert record["im"] == pytest.approx(250e-9) and record["x"] == {"xin": 140.0}
+    found.first = None
+    assert kept.record("tt", Finder(), found)["im"] == pytest.approx(1500e-9)
 
 
 def test_nothing_to_keep():

@@ -15,7 +15,8 @@ On a fresh machine with the tools below, these two commands do all the set-up th
 
 `make build` writes the GDS files to `build/gds/` and the schematics to `build/spice/`, and
 `make rules` runs our layout rules check (deep n-well and guard rings, MIM dummy rings) on the
-GDS files. CI runs `.ci/run`, which calls `make test`, builds from source, runs the rules check
+GDS files. `make -j2 kept` searches the steady point of each corner again from its kept start and
+writes the start that the steady and line benches take (`tests/cases/steady_start_*.json`). CI runs `.ci/run`, which calls `make test`, builds from source, runs the rules check
 and the sign-off whole, and prints `signoff/pending`.
 
 ## Tools
@@ -36,8 +37,8 @@ is listed in `signoff/pending`, which is not a sign-off.
 
 | Folder | Contents |
 |---|---|
-| `dromo/` | `tech` (layers and rules), `geometry`, `primitives` (transistor, tap ring, inverter, pseudo-resistor), `tiles` (transistors in their wells and rings), `matched` (pair and mirror), `guard` (guard rings), `chain` (series chains of long devices), `mim`, `cells` (the primitives as cells), `blocks` (layouts), `schematics` and `netlist` (the SPICE writer), `regulator` (the regulator's schematic), `regulator_layout` and `channel` (its layout and the router of its channel), `top` (the xo_top schematic), `rules` (the layout rules check), `design` (sizes), `sizing` (negative resistance, loads, Gm,eq), `corners` and `spice` (model headers and ngspice runs), `ngspice` (one ngspice process through its shared library), `steady`, `search`, `newton` and `periodic` (the steady search), `build` |
-| `study/` | the sizing study's scripts: `python -m study.devices` and `python -m study.tables` write `doc/data/` and `doc/study_tables.md`; `python -m study.bias` and `python -m study.header` print the tables of `doc/regulator.md` |
+| `dromo/` | `tech` (layers and rules), `geometry`, `primitives` (transistor, tap ring, inverter, pseudo-resistor), `tiles` (transistors in their wells and rings), `matched` (pair and mirror), `guard` (guard rings), `chain` (series chains of long devices), `mim`, `cells` (the primitives as cells), `blocks` (layouts), `schematics` and `netlist` (the SPICE writer), `regulator` (the regulator's schematic), `regulator_layout` and `channel` (its layout and the router of its channel), `top` (the xo_top schematic), `rules` (the layout rules check), `design` (sizes), `sizing` (negative resistance, loads, Gm,eq), `corners` and `spice` (model headers and ngspice runs), `ngspice` (one ngspice process through its shared library), `steady`, `search`, `newton`, `periodic`, `dcpath` and `side` (the steady search and its side run of Rf), `kept` (its kept starts), `build` |
+| `study/` | the sizing study's scripts: `python -m study.devices` and `python -m study.tables` write `doc/data/` and `doc/study_tables.md`; `python -m study.bias` and `python -m study.header` print the tables of `doc/regulator.md`; `python -m study.extracted` times a steady evaluation with the extracted cells |
 | `benches/` | benches run by `signoff`: the decks `gm`, `zin` and `powerup` and the command benches `steady.py` and `line.py` feed rows, and `op` prints the operating point (`signoff sim signoff/xo32k.toml op --schematic`) |
 | `signoff/` | `xo32k.toml`, the locked limits and the open items in `pending` |
 | `tests/` | pytest; `cases/` holds inputs that we wrote, `faults/` the planted patches |

@@ -169,8 +169,8 @@ so the resting state has no DC solution, and `.op` finds the running one at ever
 a nodeset.
 
 The precharge is needed because of the pseudo-resistor on the resistor's gate. Its 21 pF of gate
-against 3.3e10 ohm at tt and 5.5e12 ohm at ss_cold (doc/study_tables.md, Slow loops) gives 0.7 s
-and about 2 minutes, and the bias would stay off that long. With the precharge, the bias reaches
+against 3.3e10 ohm at tt and 9.3e13 ohm at ss_cold (doc/study_tables.md, Slow loops) gives 0.7 s
+and about half an hour, and the bias would stay off that long. With the precharge, the bias reaches
 90 % of its current 2 to 3.5 ms after a 100 us ramp of VDD18 (the table above), and
 `tests/test_bias.py` holds the ss_cold ramp.
 

@@ -16,9 +16,10 @@ ss_cold, and ss_cold start-up is bounded by the capacitance that the core puts o
 | CIN, COUT | cap_mim_m3_1, in xo_top | 3.62 and 10.87 pF at tt | 15 and 39 units of 11 x 11 um on the xo_top schematic (doc/regulator.md) |
 | Bulk pulls | in the regulator and servo | 100 Mohm | BN: one bias unit from the switched VDD; BP: the balance servo's output (doc/regulator.md) |
 
-Every figure here comes from `python -m study.tables` on commit 63ce8b5 unless it says otherwise. The
-script writes all of its tables to `doc/study_tables.md`, and the table names below are its
-headings. The device data behind the choices is in `doc/devices.md`.
+Every figure here comes from `python -m study.tables` on commit 63ce8b5 unless it says otherwise.
+The Slow loops table and the Rf figures come from the same command on e6cca9c, where the other
+tables came out unchanged. The script writes all of its tables to `doc/study_tables.md`, and the
+table names below are its headings. The device data behind the choices is in `doc/devices.md`.
 
 ## Method
 
@@ -151,12 +152,13 @@ With BN at VDD and a 5 mV header drop, ss_cold reaches rneg_ratio 1 at VCORE 0.2
 
 | Corner | Rf lag | bulk pulls | filter, 4 pF | servo must be slower than | and faster than |
 |---|---|---|---|---|---|
-| tt | 373 ms | 218 and 254 us | 132 ms | 2.5 ms | 13 ms |
-| ss_cold | 58 s | 225 and 703 us | 22 s | 7.0 ms | 2.2 s |
+| tt | 376 ms | 218 and 254 us | 133 ms | 2.5 ms | 13 ms |
+| ss_cold | 981 s | 225 and 703 us | 372 s | 7.0 ms | 37 s |
 | ff_hot | 0.89 ms | 208 and 86 us | 0.29 ms | 2.1 ms | 29 us |
 
-A minimum pseudo-resistor of the Rf device measures 3.3e10 ohm at tt, 5.5e12 ohm at ss_cold
-and only 7.3e7 ohm at ff_hot. At tt and ss_cold a servo whose crossover lies a factor of 10
+Rf, with the diffusion areas that the schematic writes and read from its admittance at 1 mHz,
+measures 3.3e10 ohm at tt, 9.3e13 ohm at ss_cold and only 7.3e7 ohm at ff_hot. The first table
+gave its devices no diffusion areas and read 5.5e12 ohm at ss_cold, and the ss_cold lag was 58 s. At tt and ss_cold a servo whose crossover lies a factor of 10
 from the bulk pulls on one side and from the regulator's filter on the other fits. At
 ff_hot it does not, because the filter and Rf are faster than the bulk pulls. A filter built
 from an lvt pseudo-resistor cannot keep the three loops apart there, and the regulator's
