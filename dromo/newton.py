@@ -111,9 +111,12 @@ def solve(evaluate, x0, steps, tolerance, limit, largest, floor, give_up=None, m
         result.history.append(point)
         return point
 
-    def size(point):
-        error = point.error if point.error is not None else 0.0
-        return float(numpy.linalg.norm(point.residual / numpy.maximum(numpy.maximum(point.noise, error), floor)))
+    def lower(trial, point):
+        """Whether trial's residuals are smaller than point's, both measured on one scale: a point
+        whose own run is noisy must not look the better for it."""
+        scale = numpy.maximum.reduce([trial.noise, point.noise, floor] +
+                                     [p.error for p in (trial, point) if p.error is not None])
+        return numpy.linalg.norm(trial.residual / scale) < numpy.linalg.norm(point.residual / scale)
 
     try:
         point = counted(x0)
@@ -140,15 +143,15 @@ def solve(evaluate, x0, steps, tolerance, limit, largest, floor, give_up=None, m
                 return result
             step *= min(1.0, float(numpy.min(largest / numpy.maximum(numpy.abs(step), 1e-300))))
             trial = counted(point.x + step)
-            if size(trial) >= size(point) and not fresh:
+            if not lower(trial, point) and not fresh:
                 # A Broyden matrix that led astray: take a fresh one at the better point.
                 matrix, _ = jacobian(counted, point, steps, names=names, residuals=residuals)
                 fresh = True
                 continue
-            if size(trial) >= size(point):
+            if not lower(trial, point):
                 step /= 4
                 trial = counted(point.x + step)
-                if size(trial) >= size(point):
+                if not lower(trial, point):
                     raise SearchError("no step along Newton's direction lowers the residuals; "
                                       + standing(point, residuals or names))
             matrix = broyden(matrix, trial.x - point.x, trial.residual - point.residual)

@@ -414,3 +414,12 @@ def test_steps_of_xin_over_the_gain():
     assert finder.arrays(search.FLOOR) == [0.005, 0.01, 0.01]
     plan.gain = 0.5
     assert finder.arrays(search.STEP)[1] == 3.0
+
+
+def test_a_noisy_start_does_not_hide_a_better_step():
+    # the start's own run is noisy (10) and every later run quiet (1e-3); on the start's scale the
+    # step from 99 to 89 is a gain, on each point's own scale it would look a loss of 9000 times
+    def evaluate(x):
+        return newton.Point(x.copy(), x - 1.0, numpy.array([10.0 if x[0] == 100.0 else 1e-3]))
+    result = newton.solve(evaluate, [100.0], [1.0], [1e-6], 40, [10.0], [1e-9], matrix=numpy.eye(1))
+    assert result.root is not None and result.root.x[0] == pytest.approx(1.0, abs=1e-6)

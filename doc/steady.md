@@ -4,50 +4,92 @@ The steady bench finds the slow state at which the regulated oscillator neither 
 and reads the swing, the supply current, the frequency and the regulation loop's damping there.
 The motional branch is replaced by a current Im at 32.768 kHz between the pins, with C0 and the
 pin capacitance in place. The unknowns are ln Im and the mean of every node that is much slower
-than one evaluation at the corner. Their residuals are the net resistance Rnet = Rm + Re Z1 that
-the branch sees, over Rm, and the current in each slow node's DC paths averaged over whole
-measured cycles. Newton's method with a finite-difference Jacobian and Broyden updates drives
-them to zero.
+than one evaluation at the corner. The residual of Im is the net resistance Rnet = Rm + Re Z1
+that the branch sees, over Rm. The residual of XIN, and of Rf's inner net where it is slow, is
+the offset at which Rf would carry no DC current, from a side run of Rf's devices. The residual
+of every other slow node is the current in its DC paths averaged over whole measured cycles.
+Newton's method with a finite-difference Jacobian and Broyden updates drives them to zero.
 
 `benches/steady.py` and `benches/line.py` are command benches in `signoff/xo32k.toml`. The
 search is in `dromo/search.py`, the evaluation deck and its figures in `dromo/steady.py`, the
-solver and the damping in `dromo/newton.py`, and the cycle arithmetic in `dromo/periodic.py`.
-One ngspice process serves a whole search through its shared library (`dromo/ngspice.py`), so
-the models are read once a corner.
+side run in `dromo/side.py`, the DC-path currents in `dromo/dcpath.py`, the solver and the
+damping in `dromo/newton.py`, the cycle arithmetic in `dromo/periodic.py` and the kept starts in
+`dromo/kept.py`. One ngspice process serves a whole search through its shared library
+(`dromo/ngspice.py`), so the models are read once a corner.
 
 ## Evaluation
 
 | Step | What is done |
 |---|---|
-| start | the zero-amplitude operating point, the impedance across the pins, and every net's admittance at 522 Hz read as a parallel RC |
+| start | the zero-amplitude operating point, the impedance across the pins, every net's admittance at 522 Hz read as a parallel RC, and the inverter's gain from XIN to XOUT there |
 | plan | a net whose time constant times 4 exceeds 24 cycles is a candidate unknown; the others set the settling cycles (4 time constants, at least 16) |
-| warm-up | 32 cycles from the zero-amplitude point with Im in sine phase, aimed at 100 mV across the pins |
-| sort | each candidate is started 5 mV off in turn; it stays an unknown if it keeps at least half of that over the measured cycles |
-| evaluation | settling cycles and 6 measured cycles, 64 time steps a cycle, reltol 1e-4 |
+| kept start | the state, unknowns and Jacobian kept for the corner in `tests/cases/steady_start_CORNER.json` |
+| sort | where the kept start's candidates differ from the plan's, each candidate is started 5 mV off in turn (XIN 5 mV over the inverter's gain), and it stays an unknown if it keeps at least half of that over the measured cycles |
+| error | the first point run again from a sine start; the change of each residual is its absolute error |
+| bracket | a run at 20 times the first point's Im where Rnet is negative, or a twentieth where it is positive; Rnet of one sign at both stops the search without a figure |
+| evaluation | settling cycles and 6 measured cycles, 64 time steps a cycle, reltol 1e-4 (1e-3 at ss_cold) |
+| tolerance | at the root, one Newton step from a sine start's residuals and a sine-start run there; each figure's change to that run is its tolerance |
 | damping | a fresh Jacobian at the root and one run per slow node with a known current injected |
 
 Every evaluation starts each net where the point that the search stands on ended, at a whole
 cycle of Im, so only the change of the unknowns has to settle. A slow node starts at its new mean
 plus where its waveform stood against its mean then. The starting values are set by a hold on
 every net, a 1 mS conductance to its own source that fades within nanoseconds of the start of
-the transient. The plan named `.ic` on labelled nets for this. We did not use it because a new
-`.ic` value needs a reset, which reads the kit's models again and took 7 to 9 s, as long as an
-evaluation. The holds are set with `alter`, which needs no reset. The 299 inner nodes of the
-bias resistor are not held, since they sit at DC, and neither are the bias and the power-good,
-which see nothing of the oscillation.
+the transient, set with `alter` so that no reset reads the kit's models again (review case 55).
+The 299 inner nodes of the bias resistor are not held, since they sit at DC, and neither are the
+bias and the power-good, which see nothing of the oscillation. A search without a kept start
+(`python -m dromo.kept CORNER --fresh`) warms up for 32 cycles from the operating point with Im in
+sine phase, aimed at 100 mV across the pins, and always sorts.
+
+### Side run of Rf
+
+Rf is one pair of 0.42/1 um lvt pFETs with gates and well on their inner net. With its drawn
+diffusion areas it measures 3.3e10 ohm at tt, 9.3e13 ohm at ss_cold and 7.3e7 ohm at ff_hot
+(`python -m study.tables` on e6cca9c, table Slow loops), so near the steady point the DC current
+into XIN at ss_cold is a few femtoamperes, and a step of XIN changes it by less than the
+run's own error (review finding R33). The bench finds Rf's devices from the netlist as every
+device that carries DC current from XIN, through nets of its own, to XOUT. Three copies of them
+run in the same transient. Each copy's nets are driven through 1 kohm by B sources that follow
+XIN, XOUT and the inner net, one copy as they are and one each with XIN or the inner net 1 mV
+up. From their DC pin currents in each measured cycle the offsets of XIN and the inner net at
+which both would carry no current are solved as one linear step. XIN's offset, in mV, is its
+residual. Near the root the offset is small and the step exact. Started 3 mV off on a stand-in
+whose Rf settles within 300 cycles, one step fell 16 to 20 % short of the rest that the long
+run found (`tests/test_steady_bench.py`).
+
+For the damping and the envelope, a side residual is turned back into a current with the
+copies' conductance, with the other solved net at rest.
 
 A node's DC-path current is the sum of the pin currents of the devices on it. ngspice gives a
 MOSFET's id as the channel's magnitude whatever the pins' order, its vds with the polarity's
 sign, and its ibd and ibs as positive when forward-biased, for either polarity, so the sign of
-each pin's current is taken from vds (`steady.pin_current`). At the zero-amplitude point these
+each pin's current is taken from vds (`dcpath.pin_current`). At the zero-amplitude point these
 currents cancel at every node that the search reads to within 1e-3 of the largest
 (`tests/test_steady_bench.py`).
 
+### Noise, error and convergence
+
 The noise of a residual is its scatter about a straight line through the measured cycles, so a
-node that relaxes during the run is not taken for noise. A Jacobian column whose largest change
-is below three times that noise fails the search. A search also stops without a root when Im
-falls below 0.02 nA with Rnet still positive, runs past 5 uA, alternates from cycle to cycle by
-more than 5 % (a period-2 state), or reaches its limit of 24 evaluations after the sort.
+node that relaxes during the run is not taken for noise. A Jacobian column is judged against
+the noise of the cycle-by-cycle difference between the base run and its stepped run, in which
+the errors that both share (the start phase, the tolerances) cancel, and it fails the search
+where its largest change is below three times that noise. XIN's step is 3 mV over the
+inverter's gain, so that XOUT moves by about 3 mV and the step is still a derivative (R38).
+A residual counts as zero within twice its noise plus its absolute error, and the search also
+stops where every step is within its tolerance (0.3 mV, XIN's over the gain). A search stops
+without a root when Im falls below 0.02 nA with Rnet still positive, runs past 5 uA, alternates
+from cycle to cycle by more than 5 % (a period-2 state), brackets no root on Rnet, or reaches its
+limit of 24 evaluations after the sort. It then prints the residuals that were not yet zero,
+each with its noise and error.
+
+### Kept starts
+
+`tests/cases/steady_start_CORNER.json` holds the root of the last search at the corner, with its
+unknowns, Jacobian and every held net's state, or where a search found none, the first point
+that it stood on. `make -j2 kept` (`python -m dromo.kept CORNER`) searches again from it and
+writes it anew, and each steady and line run leaves the same record in its folder. A kept start
+is a start, never a result. A net that it lacks starts at its operating-point level, and a kept
+start whose candidates differ from the plan's is sorted again.
 
 ## Loop damping
 
@@ -55,37 +97,15 @@ At the root the rates of the slow state are
 
     d ln(Im)/dt = -Rnet / (2 Lm),    dV/dt = C^-1 I
 
-with the Jacobian giving the changes of Rnet and I. C^-1 comes from one run a slow node with a
-known current injected, each against a run from the same start without it. The injected node and
+with the Jacobian giving the changes of Rnet and I, and a side residual turned into its current.
+C^-1 comes from one run a slow node with a known current injected, each against a run from the
+same start without it. The injected node and
 the nodes coupled to it drift as dV/dt = C^-1 (G dV + dI), with G the conductance block of the
 Jacobian, and C^-1 is fitted over every cycle of the runs. On a stand-in node of 100 pF the fit
 gives 1e10 per farad within 3 %. loop_damping is the least damping ratio among the eigenvalues
 slower than one over the evaluation window.
 
-## Results on the schematic
-
-From `signoff sim signoff/xo32k.toml steady --schematic` and the same for `line` on commit
-7242450, the six runs side by side on one core each.
-
-| Corner | Outcome | Unknowns after the sort | Evaluations | Time |
-|---|---|---|---|---|
-| tt | no root: the Jacobian's column for XIN is below the noise, with BP pinned at VSS | Im, XIN, VF, VH | 24 | 474 s |
-| ss_cold | no root: no Newton step lowers the residuals, with BP pinned at VSS | Im, XIN, BN, VF, VH | 31 | 661 s |
-| ff_hot | root | Im | 16 | 384 s |
-
-At the ff_hot root the swing at XOUT is 144.4 mV, the current from VDD 96.7 nA and from VDD18
-14.7 nA, the frequency 22.5 ppm low, VCORE 0.117 V and VCTRL 0.619 V, with Im of 264.5 nA. Its
-one slow mode is the envelope's, at -5.34 per second (a time constant of 0.19 s), so
-loop_damping is 1. That rate is -Rm / (2 Lm) times the change of Rnet with ln Im, 2.4 Rm by the
-search's own points (Rnet 0.018 Rm at 264.5 nA and 0.378 Rm at 307.3 nA). The line bench,
-started from that root, finds 21.1 ppm low at 0.25 V and 24.0 ppm low at 0.5 V (swing 141.4 and
-149.2 mV), so line_ppm_v is 11.8.
-
-At tt the last run had Im of 385 nA, a swing of 175 mV, Rnet of -0.07 Rm, VCORE 158 mV and XOUT's
-mean 70.5 mV, against VH of 109 mV. At ss_cold it had Im of 74 nA, a swing of 47 mV, Rnet of
--2.1 Rm, VCORE 295 mV and XOUT's mean 33.7 mV, against VH of 134 mV. In both, BP sat at VSS and
-BLB was wound up.
-
+RESULTS_PLACEHOLDER
 ## Envelope run
 
 `benches/envelope.py` integrates the slow state from Im of 1 nA, with every other net at the
@@ -122,7 +142,18 @@ of 13.9 per second, and the run's first steps grow ln Im by 0.30 in 21.5 ms, whi
 - The residual's scatter understates its error. From one state at tt, Rnet moved by 0.045 Rm
   between a cosine and a sine start and by 0.009 Rm under reltol 1e-5, against a scatter of
   0.0004 Rm, and XIN's current by 0.7 % under the tight tolerances. These cases stay in the tests
-  as a listed miss (`miss:steady_residual_noise`).
+  as a listed miss (`miss:steady_residual_noise`). The search now measures the part that a sine
+  start shows at its first point and counts it in the convergence test and the figures'
+  tolerance. The part that the tolerances give is not measured.
+- Each point that the search moves to is run again from its own end state, and at ff_hot at
+  0.5 V that second run read Rnet up to 0.04 Rm away from the first, while the error from a sine
+  start was 0.0008 Rm. That is the settling of the fast nodes after the unknowns' change, not
+  noise. It shrinks as the steps do, and the root is judged on runs from its own state.
+- At ss_cold VF's DC-path current near the point where the search stands is a few
+  femtoamperes, as XIN's was. The filter's pseudo-resistor is the same device as Rf, but VF also
+  takes the detector's current, so it is not a two-terminal path that the side run can solve.
+  Its residual lies below the 0.01 pA floor, so the search does not weigh it. This stays open
+  for the issue that mends the regulator.
 - The admittance at 522 Hz misjudges nodes inside loops. The replica servo's RD and PD looked 17
   cycles slow at tt but lose a 5 mV preset within the settling cycles, so the sort decides.
 
@@ -130,6 +161,8 @@ of 13.9 per second, and the run's first steps grow ln Im by 0.30 in 21.5 ms, whi
 
 - The gm bench still reads the boost at the start-up point. Running it at the root needs a root
   at every corner first.
+- The search's own tests hold the side run, the columns and the convergence on stand-ins. At tt
+  and ss_cold the circuit has no root yet, so the side run is not yet held against a root there.
 - The envelope run has been made at ff_hot only, and the 40-sample mismatch run of the search is
   not built.
 - xo_top is a schematic, so nothing here is after extraction.
