@@ -1,77 +1,90 @@
 # CI time
 
-We timed `.ci/run` on a clean clone of commit 52a24b4 with an empty HOME and no standard
-input, pinned to two cores with `taskset -c 0,1` to stand for a 2-core CI machine. The
-machine has 8 cores and the clone had no `.venv`, so the run includes creating it and
-installing gdstk, klayout and pytest from PyPI.
+We timed `.ci/run` on a clean clone of commit bb3b05c with an empty HOME and no standard
+input, pinned to two cores with `taskset -c 0,1` to stand for a 2-core CI machine. The machine
+has 8 cores, other jobs ran on the other six, and the clone had no `.venv`, so the run includes
+creating it and installing gdstk, klayout, pytest and numpy from PyPI.
 
 | Step | Wall time, 2 cores |
 |---|---|
 | Tool checks | under 1 s |
-| `make test` (venv, install, 463 tests) | 3 min 56 s |
-| `make build` (twelve GDS files, fourteen schematics) | 1 s |
+| `make test` (venv, install, 537 tests) | 5 min 7 s |
+| `make build` (twelve GDS files, fourteen schematics) | 2 s |
 | `make rules` (twelve GDS files) | 1 s |
-| `signoff run signoff/xo32k.toml` | 13 min 34 s |
-| Total | 17 min 32 s |
+| `signoff run signoff/xo32k.toml` | 17 min 28 s |
+| Total | 22 min 38 s |
 
-Within the sign-off run, signoff reported lock 0 s, drc 33 s, pex 33 s, lvs 33 s, spec 782 s
-and faults 32 s (three planted faults, each rebuilt in a copy). These overlap, so they add up
-to more than the run. pytest itself took 227 s of `make test`, of which the bias ramp test and
-the settling test take most.
+Within the sign-off run, signoff reported lock 1 s, drc 32 s, pex 42 s, lvs 43 s, spec 1003 s
+and faults 44 s (three planted faults, each rebuilt in a copy). These overlap, so they add up
+to more than the run. The same run on f4191e5, one commit earlier, took 19 min 23 s with spec
+at 832 s, because its tt search stopped after 22 evaluations. The third review measured 34.7
+minutes on 59bd11b, pinned the same way.
 
 ## Benches
 
-Each run below is one ngspice process on one core of this machine, timed by rerunning the
-deck that the sign-off run wrote (`ngspice -b run.sp` in its folder under
-`build/signoff/xo32k/spec/`, on 52a24b4's build). The op bench was timed as a whole `signoff sim` call instead.
+Each bench's cost is the span from its run folder's command file to the last file written in
+it, in the pinned run of bb3b05c. The benches ran two at a time on the two cores, so each is
+about the time on one core.
 
 | Bench | tt | ss_cold | ff_hot | Runs in CI |
 |---|---|---|---|---|
-| gm (xo_core) | 5.0 s | not timed | not timed | one a corner |
-| zin (xo_top schematic) | 7.9 s | 17.5 s | 7.9 s | one a corner, 40 mismatch samples at tt, and the 0.15 V stretch at each corner |
-| powerup (xo_top schematic, 40 cycles) | 471 s | not run | 155 s | tt and ff_hot |
-| op (xo_top schematic) | under 3 s | under 3 s | under 3 s | not run, since no row uses it |
+| gm (xo_core) | 4 s | 4 s | 4 s | one a corner |
+| zin (xo_top schematic) | 12 s | 6 s | 26 s | one a corner, and the 0.15 V stretch (7, 27 and 3 s) |
+| zin, 40 mismatch samples at tt | 313 s in all | | | |
+| powerup (xo_top schematic) | 2 s | not run | 225 s | tt and ff_hot |
+| steady (xo_top schematic) | 336 s | 90 s | 137 s | one a corner |
+| line (xo_top schematic) | 360 s | 112 s | 304 s | one a corner |
+| op (xo_top schematic) | not run, since no row uses it | | | |
 
-The steady and line benches were timed from their run folders in `signoff sim ... --schematic`
-on commit 7242450, all six side by side on one core each.
+A steady run spends about 30 s on the admittance of every net before its first evaluation. An
+evaluation is 22 cycles at tt and ff_hot and 28 at ss_cold. Searches without a root cost the
+most: the tt searches run to their limit of 24 evaluations, while at ss_cold the bracket stops
+them after 2, and the line bench stops at its first supply. At ff_hot, where Im is the only
+unknown, the steady search from its kept start reached its root in 3 runs, the sine start among
+them, and the figures' tolerance and the fresh Jacobian took 4 more. The bench's count of 10
+includes the three quarter-cycle runs that set up the sine starts, and the line bench's 26 the
+same for both supplies. On 7242450, before the kept starts, the steady bench took 474, 661 and 384 s and the
+line bench 466, 640 and 561 s. The power-up bench was 471 s at tt and 155 s at ff_hot with its
+40-cycle transient at both.
 
-| Bench | tt | ss_cold | ff_hot | Evaluations (tt, ss_cold, ff_hot) |
-|---|---|---|---|---|
-| steady (xo_top schematic) | 474 s | 661 s | 384 s | 24, 31, 18 |
-| line (xo_top schematic) | 466 s | 640 s | 561 s | 24, 31, 28 |
+The envelope run (`benches/envelope.py`, outside CI) took 83 evaluations and about 20 minutes at
+ff_hot on the tree of f4191e5, on one core beside other runs.
 
-An evaluation is 22 cycles at tt and ff_hot and 28 at ss_cold, about 11 s and 14 s, and each run
-spends about 60 s more on the admittance of every net at the start. The two benches add 53
-minutes of one core, so about 27 minutes to the spec step on two cores, which brings a 2-core CI
-to about 45 minutes by this estimate. It was not measured pinned. Searches without a root run to
-their limit, which is why tt and ss_cold cost the most. The line bench repeats the nominal
-search, about half its time. Once xo_top is extracted it will hold several times its devices.
-Taking three to four times the cost an evaluation, which is an assumption since no extracted
-xo_top exists yet, the two benches would take 80 to 105 minutes on two cores and the whole CI
-100 to 125 minutes, 40 to 65 minutes past the limit.
+## Extracted evaluation
 
-The power-up run at tt is the longest single job of the spec step, so that step cannot take
-less than about 8 minutes on any number of cores. The 40 zin samples add about 5 minutes of
-one core.
+`python -m study.extracted CORNER build/signoff/xo32k/netlists FOLDER` builds xo_top with the
+extracted xo_core and xo_regulator of `signoff run --only pex` on e6cca9c in place of their
+schematics, and times the bench's start, a 32-cycle warm-up and one 22-cycle evaluation against
+the schematic, each netlist in its own process on one core of the 8-core machine while other
+jobs ran.
 
-The envelope run (`benches/envelope.py`, outside CI) took 23 minutes and 83 evaluations at ff_hot,
-where Im is the only unknown, so it does not fit the budget. With four unknowns, as at tt, each
-step would need four more evaluations for its Jacobian.
+| Corner | Netlist | Lines | Start | Warm-up | Evaluation |
+|---|---|---|---|---|---|
+| tt | schematic | 953 | 27.7 s | 12.8 s | 8.7 s |
+| tt | extracted | 1707 | 36.9 s | 18.4 s | 11.3 s |
+| ss_cold | schematic | 953 | 38.7 s | 14.2 s | 7.9 s |
+| ss_cold | extracted | 1707 | 38.2 s | 12.5 s | 7.9 s |
+| ff_hot | schematic | 953 | 29.1 s | 13.9 s | 9.4 s |
+| ff_hot | extracted | 1707 | 28.4 s | 12.8 s | 8.6 s |
+
+The extracted cells add 722 parasitic capacitors and 32 devices, 20 dummy MIM units and 12 end
+dummies of mirrors that the schematic leaves out (review case 51). They cost 0.9 to 1.3 times the
+schematic's evaluation, not the three to four times that the last note assumed. The servo, CIN and COUT are still schematics, and xo_top has no routing
+between its cells yet, so the whole extracted xo_top will cost more than this.
 
 ## Budget
 
-The plan's budget against what was measured or estimated above, on two cores.
+The plan's budget against the pinned run of bb3b05c.
 
 | CI step | Plan | Now |
 |---|---|---|
-| Install and unit tests | 5 min | 6 min unpinned (`make test`, 367 s of pytest), not timed on two cores |
+| Install and unit tests | 5 min | 5 min 7 s |
 | Build GDS and SPICE | 1 min | under 1 min |
 | drc, lvs, pex | 10 min | under 1 min each, side by side |
-| spec | 25 min | about 40 min, of which the steady and line benches take 27 |
-| faults (3 planted so far) | 15 min | 1 min |
-| Total | 56 min | about 45 min, estimated |
+| spec | 25 min | 16 min 43 s |
+| faults (3 planted so far) | 15 min | 44 s |
+| Total | 56 min | 22 min 38 s |
 
-The plan's spec step counted 15 steady searches at 40 evaluations. A search with a root takes 16
-to 20 evaluations, one without a root its limit of 24 after the sort, and each costs 11 to 14 s
-on the schematic, so today's steady and line searches fit, but the crystal bench, gm at
-the root and the extracted netlist do not.
+The spec step does not yet hold gm at the root, the crystal bench, ripple or two of the faults,
+and tt and ss_cold have no root, so the searches that will find one there cost evaluations that
+today's do not.

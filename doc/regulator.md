@@ -103,10 +103,15 @@ servo's input pair puts about 1.2 pF of gate on XOUT. With 44 units ss_cold read
 
 ## Power-up
 
-The power-up bench holds VDD18 at 0 for 8 cycles and ramps it to the corner's value over the
-next 32 (about 1 ms), and prints the worse of the mean I(VDD) over the two spans. In
-the `.ci/run` of 52a24b4 the schematic of xo_top draws 0.0006 nA at tt and 0.039 nA at ff_hot,
-with the power-good still low at the end of the ramp. The row allows 30 nA.
+The power-up bench reads I(VDD) at the operating point with VDD18 at 0 at every corner that it
+runs. At the hot corner, where the devices are strongest, it also ramps VDD18 from 0 to the
+corner's value over 8 cycles after 2 at 0 (about 0.3 ms) and takes the mean I(VDD) over the ramp.
+It prints the worse of the two. In the `.ci/run` of bb3b05c the schematic of xo_top draws
+0.0006 nA at tt, and 0.039 nA at ff_hot both at the operating point and over the ramp, with the
+power-good still low at the end of it. The row allows 30 nA. The earlier bench held VDD18 at 0
+for 8 cycles and ramped it over 32 and read the same figures (0.0006 and 0.039 nA in the
+`.ci/run` of 52a24b4), at 471 s for tt alone. Scratch copies of the ff_hot deck with 8, 34 and 40
+cycles took 167, 185 and 190 s on one core, so the length of the ramp hardly sets its cost.
 
 The power-good follows the bias's start-up node. Once the bias runs, a quarter of a bias unit
 charges 2 pF, and PG rises 9.2 ms (tt) and 7.5 ms (ff_hot) after VDD18 starts, from a scratch

@@ -105,7 +105,48 @@ Jacobian, and C^-1 is fitted over every cycle of the runs. On a stand-in node of
 gives 1e10 per farad within 3 %. loop_damping is the least damping ratio among the eigenvalues
 slower than one over the evaluation window.
 
-RESULTS_PLACEHOLDER
+## Results on the schematic
+
+From the `.ci/run` of bb3b05c on a clean clone pinned to two cores, each corner's search started
+from its kept start. The inverter's gain at 522 Hz is 8.9 at tt, 7.0 at ss_cold and 8.5 at
+ff_hot, so XIN's step is 0.34, 0.43 and 0.35 mV.
+
+| Corner | Outcome | Unknowns | Evaluations | Time |
+|---|---|---|---|---|
+| tt | no root within 24 evaluations | Im, XIN, VF, VH | 24 | 336 s |
+| ss_cold | no root: Rnet stays positive from 7.6 to 153 nA | Im, XIN, BN, VF, VH | 2 | 90 s |
+| ff_hot | root | Im | 10 | 137 s |
+
+The time is each run's own, with two runs sharing the two cores.
+
+At the ff_hot root the swing at XOUT is 144.0 mV and the current 112.1 nA, 97.5 nA from VDD and
+14.7 nA from VDD18. The frequency is 22.25 ppm low, VCORE 0.116 V and VCTRL 0.619 V, with Im of
+262.3 nA. Rnet's absolute error from a sine start is 0.0004 Rm, and the root found again from a
+sine start moves the swing by 0.0001 mV, the current by 0.006 nA and the frequency by 0.002
+ppm. The one slow mode is the envelope's, at -5.32 per second, so loop_damping is 1. The line
+bench, started from the same kept start, finds 21.03 ppm low at 0.25 V and 24.04 ppm low at
+0.5 V (swing 141.4 and 149.2 mV), so line_ppm_v is 12.01 with a tolerance of 0.79. Run by hand
+on the tree of e6cca9c from the kept start written before, the same bench gave 11.77, inside
+that tolerance, and the search of 7242450 gave 11.8.
+
+At tt the search stops at its limit. The residuals left are Rnet +0.11 Rm (noise 0.046,
+absolute error 0.017), XIN's offset +10.0 mV (noise 0.4 mV), VF's current +0.30 pA (noise 0.02)
+and VH's -3.3 pA (noise 0.07). The noise there is about a hundred times that at the kept start,
+because BP sits at VSS and the balance servo's BLB winds (review case 54), so the runs are not
+steady from cycle to cycle. The last run had Im of 216 nA, a swing of 118 mV, VCORE 92 mV and
+XIN's mean 46 mV against XOUT's 64 mV. Before Newton compared a trial and its start over one scale
+(bb3b05c), the same search stopped at its 22nd evaluation on no step lowering the residuals,
+because the point it stood on was the noisier one (`.ci/run` of f4191e5). The line bench at 0.25 V
+stops the same way.
+
+At ss_cold the bracket stops the search. At the kept start XIN's mean is 181 mV against XOUT's
+26 mV, with BP at VSS, and the side run puts XIN's rest 529 mV lower, far below the linear step's
+reach. At that state Rnet is +0.13 Rm at 153 nA and +1.14 Rm at 7.6 nA, so the core has no
+negative resistance there. The slow state, not the amplitude, is out of balance, and the search
+stops without moving XIN. A search from the zero-amplitude point (`python -m dromo.kept ss_cold
+--fresh`) instead ran its 24 evaluations to Im of 1.2 to 1.6 uA, where Rnet stays near +1.02 Rm.
+Both wait on the balance servo's range, which the next issue mends.
+
 ## Envelope run
 
 `benches/envelope.py` integrates the slow state from Im of 1 nA, with every other net at the
@@ -119,7 +160,8 @@ ln Im by at most 0.3 and last at most 100 ms. It is not in CI and runs as
 | ff_hot | 891 | 0 | 104.7 | 83 | 23 min |
 | tt, ss_cold | not run, since the steady search has no root there | | | | |
 
-The ff_hot run is from the tree of commit e038add, on one core beside a CI run. Its swing
+The ff_hot run is from the tree of commit e038add, on one core beside a CI run. Run again on the
+tree of f4191e5, with the side run and the new search in place, it gave the same four figures. Its swing
 rises without a dip from 2.5 mV and ends at 143.9 mV with Im of 261 nA after 1.49 s, close to the
 steady root (144.4 mV at 264.5 nA). The least swing after it first passed 100 mV is counted from
 there, and 100 mV stands in for the squarer's need, which is not known until the squarer is
