@@ -14,7 +14,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from dromo import corners, newton, search, steady  # noqa: E402
+from dromo import newton, search, steady  # noqa: E402
 
 START_IM = 1e-9
 NEED = 0.100          # V of swing counted as enough for the squarer, the swing row's least
@@ -82,16 +82,10 @@ def figures(history):
 
 def main():
     corner, folder = sys.argv[1], Path(sys.argv[2]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(corners.header(corner))
     netlist = Path(__file__).resolve().parent.parent / "build" / "spice" / "xo_top.spice"
-    values = corners.CORNERS[corner].params
-    crystal = steady.Crystal(values["xtal_rm"], values["xtal_cm"], values["xtal_c0"], values["xtal_cl"])
-    reltol = steady.RELTOL_CORNER.get(corner, steady.RELTOL)
-    bench = steady.Bench(str(header), str(netlist), crystal, str(folder), reltol)
-    levels, across, points, gain = bench.start()
-    plan = search.plan(levels, across, points, gain, bench.side.solved)
+    bench = steady.Bench.at_corner(corner, netlist, folder)
+    crystal = bench.crystal
+    plan = search.start(bench)
     finder = search.Search(bench, plan)
     x = finder.sort(finder.warm_up(im=START_IM))
     print(f"unknowns: Im {' '.join(plan.slow)}")

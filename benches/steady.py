@@ -26,13 +26,12 @@ def open_bench():
 
 
 def start(bench):
-    levels, across, points, gain = bench.start()
-    plan = search.plan(levels, across, points, gain, bench.side.solved)
-    for node, point in points.items():
+    plan = search.start(bench)
+    for node, point in plan.points.items():
         role = "candidate" if node in plan.slow else "settles"
         print(f"node {node}: {role}, time constant {point.tau / steady.PERIOD:.3g} cycles, "
               f"{point.resistance:.3g} ohm, {point.capacitance * 1e12:.3g} pF at the start-up point")
-    print(f"settling cycles {plan.settle}, measured cycles {steady.MEASURED}, inverter gain {gain:.3g}")
+    print(f"settling cycles {plan.settle}, measured cycles {steady.MEASURED}, inverter gain {plan.gain:.3g}")
     print(f"Rf's side run solves {', '.join(bench.side.solved)}")
     return plan
 

@@ -93,16 +93,8 @@ def main(arguments):
         raise SystemExit(f"usage: python -m dromo.kept CORNER [--fresh], CORNER one of {', '.join(corners.CORNERS)}")
     corner = arguments[0]
     fresh = "--fresh" in arguments[1:]
-    folder = ROOT / "build" / "kept" / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(corners.header(corner))
-    values = corners.CORNERS[corner].params
-    crystal = steady.Crystal(values["xtal_rm"], values["xtal_cm"], values["xtal_c0"], values["xtal_cl"])
-    reltol = steady.RELTOL_CORNER.get(corner, steady.RELTOL)
-    bench = steady.Bench(str(header), str(ROOT / "build" / "spice" / "xo_top.spice"), crystal, str(folder), reltol)
-    levels, across, points, gain = bench.start()
-    finder = search.Search(bench, search.plan(levels, across, points, gain, bench.side.solved))
+    bench = steady.Bench.at_corner(corner, ROOT / "build" / "spice" / "xo_top.spice", ROOT / "build" / "kept" / corner)
+    finder = search.Search(bench, search.start(bench))
     outcome = finder.run(start=None if fresh else read(corner))
     print(f"{corner}: {'root' if outcome.root else outcome.reason}, {bench.runs} runs")
     print(f"wrote {write(record(corner, finder, outcome, commit()))}")

@@ -62,6 +62,12 @@ def plan(levels, across, points, gain=1.0, side=()):
     return Plan(slow, settle, levels, across, points, gain=gain, side=tuple(side), candidates=list(slow))
 
 
+def start(bench):
+    """The plan of a bench from its zero-amplitude point, with its side run's nodes."""
+    levels, across, points, gain = bench.start()
+    return plan(levels, across, points, gain, bench.side.solved)
+
+
 @dataclass
 class Root:
     point: newton.Point

@@ -1,9 +1,9 @@
 """The side run of Rf: copies of its devices driven by the evaluation's own XIN and XOUT.
 
-Rf measures 7.4e13 ohm at ss_cold, so the DC current into XIN near the steady point is a few
-femtoamperes and a step of XIN changes it by less than the run's own error. The copies are driven
-by ideal sources that follow XIN, XOUT and Rf's inner net in the same transient, one copy as it
-is and one with each of XIN and the inner net moved by DELTA. Their DC currents over each measured
+Rf measures 9.3e13 ohm at ss_cold, so the DC current into XIN near the steady point is a few
+femtoamperes and a step of XIN changes it by less than the run's own error. The copies follow
+XIN, XOUT and Rf's inner net in the same transient, one copy as it is and one with each of XIN
+and the inner net moved by DELTA. Their DC currents over each measured
 cycle give the offsets at which XIN and the inner net would carry no DC current against the
 waveforms of that cycle. XIN's offset, in mV, is its residual.
 """
@@ -52,13 +52,9 @@ class Side:
         for copy in range(self.copies):
             for name, model, pins, parameters in self.devices:
                 mapped = [self.copy_net(pin, copy) for pin in pins]
-                if name[0].upper() == "R":
-                    for index, own in enumerate(self.nets):
-                        for pin, role in zip(mapped, ("r+", "r-")):
-                            if pin == self.copy_net(own, copy):
-                                found[copy][index].append((tuple(mapped), role, resistance(parameters)))
-                    continue
                 for net, path, role, polarity in dcpath.dc_pins(self.copy_name(name, copy), model, mapped, None):
+                    if name[0].upper() == "R":
+                        path, polarity = tuple(mapped), resistance(parameters)
                     for index, own in enumerate(self.nets):
                         if net == self.copy_net(own, copy):
                             found[copy][index].append((path, role, polarity))

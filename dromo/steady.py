@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy
 
-from . import periodic, side as rf_side
+from . import corners, periodic, side as rf_side
 from .dcpath import bench_name, devices, pin_current, probe_vectors, probes
 from .ngspice import Session
 
@@ -53,6 +53,11 @@ class Crystal:
     def frequency(self, z1):
         """Where the branch's reactance cancels that of Z1: 2 Lm (w - ws) = -Im(Z1)."""
         return self.fs - z1.imag / (4 * math.pi * self.lm)
+
+    @classmethod
+    def at_corner(cls, corner):
+        values = corners.CORNERS[corner].params
+        return cls(values["xtal_rm"], values["xtal_cm"], values["xtal_c0"], values["xtal_cl"])
 
     @classmethod
     def from_environment(cls, environment=os.environ):
@@ -227,6 +232,16 @@ class Bench:
         self.sources = {}
         self.runs = 0
 
+    @classmethod
+    def at_corner(cls, corner, netlist, folder):
+        """A bench outside signoff: the corner's models, crystal and tolerance, in folder."""
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(corners.header(corner))
+        return cls(str(header), str(netlist), Crystal.at_corner(corner), str(folder),
+                   RELTOL_CORNER.get(corner, RELTOL))
+
     def vector(self, name):
         if name.startswith("v(") and name.endswith(")"):
             name = name[2:-1]
@@ -251,7 +266,7 @@ class Bench:
         self.session.command(f"ac lin 1 {FREQUENCY} {FREQUENCY}")
         self.session.command("alter iacross acmag=0")
         across = complex(self.session.complex_vector("xin")[0] - self.session.complex_vector("xout")[0])
-        nodes = {}
+        nodes, gain = {}, None
         for index, node in enumerate(self.held):
             self.session.command(f"alter iinj{index} acmag=1")
             self.session.command(f"ac lin 3 {PROBE / 1.1:.6g} {PROBE * 1.1:.6g}")
@@ -261,6 +276,8 @@ class Bench:
             if node == "xin":
                 ratio = self.session.complex_vector("xout") / self.session.complex_vector("xin")
                 gain = float(numpy.interp(numpy.log(PROBE), numpy.log(frequency), numpy.abs(ratio)))
+        if gain is None:
+            raise ValueError("xin is not a held net, so the inverter's gain cannot be read")
         return levels, across, nodes, gain
 
     def run(self, im, state, cycles, settle, injections=None, phase=0.0):

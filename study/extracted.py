@@ -49,14 +49,8 @@ def extracted_top(netlists):
 
 def measure(corner, netlist, folder):
     """Seconds for the zero-amplitude start, the warm-up and one evaluation, with the deck's size."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(corners.header(corner))
-    values = corners.CORNERS[corner].params
-    crystal = steady.Crystal(values["xtal_rm"], values["xtal_cm"], values["xtal_c0"], values["xtal_cl"])
     began = time.perf_counter()
-    bench = steady.Bench(str(header), str(netlist), crystal, str(folder), steady.RELTOL_CORNER.get(corner, steady.RELTOL))
+    bench = steady.Bench.at_corner(corner, netlist, folder)
     loaded = time.perf_counter()
     levels, across, points, gain = bench.start()
     started = time.perf_counter()
