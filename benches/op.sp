@@ -1,7 +1,8 @@
 xo32k op bench, the operating point of xo_top at zero amplitude
 
-* ngspice builds with OpenMP run BSIM4 on two threads unless told otherwise.
-.option num_threads=1 gmin=1e-18
+* ngspice builds with OpenMP run BSIM4 on two threads unless told otherwise. KLU, because the
+* default sparse solver spent 50 s factoring the ss_cold operating point against 0.1 s for KLU.
+.option num_threads=1 gmin=1e-18 klu
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -22,24 +23,24 @@ op
 * LEVELS
 let vcore = v(x1.vcore)
 let vctrl = v(x1.vctrl)
-let vf = v(x1.vf)
+let vh = v(x1.vh)
 let xin = v(xin)
 let xout = v(xout)
 let bp = v(x1.bp)
 let bn = v(x1.bn)
 let trip_error_mv = (v(xout) - v(x1.vcore) / 2) * 1000
-print vcore vctrl vf xin xout bp bn trip_error_mv
+print vcore vctrl vh xin xout bp bn trip_error_mv
 
 * CURRENTS
-* The header, its replica and the BN pull reach VDD through the power switch, so the core
-* current is what its two fingers carry less the other two.
+* The header and its replica reach VDD through the power switch, so the core current is what
+* its two fingers carry less the replica's. The BN pull comes from VDD18.
 let i_vdd_na = -i(vdd) * 1e9
 let i_vdd18_na = -i(vdd18) * 1e9
 let i_switch = @m.x1.xrmsw_0.msky130_fd_pr__nfet_01v8[id] + @m.x1.xrmsw_1.msky130_fd_pr__nfet_01v8[id]
 let i_replica = @m.x1.xrmhr_0.msky130_fd_pr__pfet_01v8_lvt[id]
-let i_pull = @m.x1.xrmnpmref_0.msky130_fd_pr__pfet_01v8_lvt[id] + @m.x1.xrmnpmref_1.msky130_fd_pr__pfet_01v8_lvt[id]
-let i_pull = i_pull + @m.x1.xrmnpmout_0.msky130_fd_pr__pfet_01v8_lvt[id] + @m.x1.xrmnpmout_1.msky130_fd_pr__pfet_01v8_lvt[id]
-let i_core_na = (i_switch - i_replica - i_pull) * 1e9
+let i_pull = @m.x1.xrmnpmout_0.msky130_fd_pr__pfet_01v8_lvt[id] + @m.x1.xrmnpmout_1.msky130_fd_pr__pfet_01v8_lvt[id]
+let i_pull = i_pull + @m.x1.xrmnpmout_2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.x1.xrmnpmout_3.msky130_fd_pr__pfet_01v8_lvt[id]
+let i_core_na = (i_switch - i_replica) * 1e9
 let i_pull_na = i_pull * 1e9
 let i_replica_na = i_replica * 1e9
 let i_bias_na = (@m.x1.xrbmn1_0.msky130_fd_pr__nfet_01v8_lvt[id] + @m.x1.xrbmn1_1.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e9
@@ -49,8 +50,8 @@ print i_vdd_na i_vdd18_na i_core_na i_replica_na i_pull_na i_bias_na
 * Every finger of a device sits at the same bias, so one finger's figures times the count
 * give the device's. The bound takes C1 and C2 as ideal couplers, so the loop gain proper is
 * this times the coupling of each capacitor against its bulk's own capacitance.
-let gmb = 30 * @m.x1.xcmp_0.msky130_fd_pr__pfet_01v8_lvt[gmbs] + 220 * @m.x1.xcmn_0.msky130_fd_pr__nfet_01v8_lvt[gmbs]
-let gds = 30 * @m.x1.xcmp_0.msky130_fd_pr__pfet_01v8_lvt[gds] + 220 * @m.x1.xcmn_0.msky130_fd_pr__nfet_01v8_lvt[gds]
+let gmb = 90 * @m.x1.xcmp_0.msky130_fd_pr__pfet_01v8_lvt[gmbs] + 220 * @m.x1.xcmn_0.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+let gds = 90 * @m.x1.xcmp_0.msky130_fd_pr__pfet_01v8_lvt[gds] + 220 * @m.x1.xcmn_0.msky130_fd_pr__nfet_01v8_lvt[gds]
 let gm_fb = 2 * @m.x1.xcmfn_0.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.x1.xcmfp_0.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gds_fb = 2 * @m.x1.xcmfn_0.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.x1.xcmfp_0.msky130_fd_pr__pfet_01v8_lvt[gds]
 let feedback_gain = gm_fb / gds_fb

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dromo import kept, newton, search, steady  # noqa: E402
 
-LEVELS = ("xin", "xout", "x1.vh", "x1.vcore", "x1.vctrl", "x1.vf", "x1.bp", "x1.blb", "x1.bn")
+LEVELS = ("xin", "xout", "x1.vh", "x1.vcore", "x1.vctrl", "x1.rda", "x1.bp", "x1.bn")
 
 
 def open_bench():
@@ -83,6 +83,9 @@ def report(root, crystal, plan, spread):
         stem, unit = name.rsplit("_", 1)
         print(f"{stem}_tol_{unit} = {spread[name]:.3g}")
     print(f"vctrl = {figures.means['x1.vctrl']:.4g}")
+    print(f"bp = {figures.means['x1.bp']:.4g}")
+    print(f"bn = {figures.means['x1.bn']:.4g}")
+    print(f"xout_offset_mv = {(figures.means['xout'] - figures.means['x1.vcore'] / 2) * 1e3:.3g}")
     print(f"im_na = {root.point.extra['im'] * 1e9:.4g}")
     print(f"rnet_ratio = {figures.rnet_ratio:.3g}")
     for node in plan.slow + ["xout"]:

@@ -357,8 +357,9 @@ end, with R before the review's number.
      - Found in a mismatch run of the zin bench at ss_cold. The 40 samples give rneg_ratio from 4.63
        to 5.74, and 12 are below 5. The row samples tt only, where the least is 11.2.
      - medium
-     - None yet. ss_cold has 3 % of margin at nominal, and its spread comes mostly from MN's
-       and MP's threshold mismatch through the trip point.
+     - Fixed with the repair of the regulator: the BN pull now forward-biases MN to 0.38 V at
+       ss_cold, and the 40 samples give 6.12 to 8.94 (doc/regulator.md). The draw at seed
+       20261223 was not run again.
      - ``signoff sim signoff/xo32k.toml zin --schematic --corner ss_cold`` (outside CI)
    * - 47
      - Found while the power-good was built. It releases the header a fixed delay after the bias
@@ -420,8 +421,8 @@ end, with R before the review's number.
        search then has no root, and a plain 96-cycle transient with Im of 100 nA shows BP falling
        from 574 mV to 0 within 60 cycles.
      - high
-     - None yet. The servo's range ends at VSS, and a smaller swing target or a stronger MP would
-       have to be weighed against the swing row and the start-up window.
+     - The servo is one stage now and winds up nothing (review finding 32, R32 below), and MP is
+       900 um. The search still has no root at tt (doc/attempts/steady_root.md).
      - ``benches/steady.py`` at tt; ``xo32k:spec:swing`` and the rows after it pending
    * - 55
      - Found while the steady bench was built. A new ``.ic`` value needs a reset, which reads the
@@ -479,6 +480,44 @@ end, with R before the review's number.
      - Fixed. The warm-up of a search without a kept start holds every net at the ``op`` levels,
        and the side test starts from them too.
      - ``tests/test_steady_bench.py`` (side run against a full run)
+   * - 62
+     - Found by the steady search at tt on the first build of the repair. The regulator's filter, a
+       pseudo-resistor from XOUT into VF, rectifies a large swing. VF stood 26 mV above XOUT's mean
+       at 283 mV of swing, the detector's threshold rose with it, and the swing passed the row.
+     - high
+     - Fixed. The filter is gone, and the detector's reference device sits on VH, where the balance
+       servo holds XOUT's mean.
+     - ``benches/steady.py``; ``doc/attempts/steady_root.md``, first attempt
+   * - 63
+     - Found by the steady search at tt. VCTRL's 16 MIM units against the replica's picoamperes at
+       the throttled point make a time constant of about seventy cycles, while at zero amplitude,
+       where the search reads its time constants, it is two. With no capacitor on VCTRL or on the
+       detector's output DA, both followed each cycle's swing and the search met period-2 states
+       at tt and ss_cold.
+     - high
+     - VCTRL carries no capacitor, and DA integrates the detector's current on 16 MIM units. DA
+       rails at zero amplitude, so every node with 1 pF or more is now a candidate whatever its
+       time constant there, and the warm-up aims at 180 mV of swing, near the detector's, instead
+       of 100 mV. The sort then keeps DA as an unknown at every corner. The search still finds no
+       root (doc/attempts/steady_root.md).
+     - ``tests/test_steady_math.py`` (a 1.9-cycle node at 0.99 and 1.01 pF); ``benches/steady.py``
+   * - 64
+     - Found in the op bench at ss_cold after the servo became one stage. The default sparse
+       solver spent 50 s factoring the operating point (1581 iterations, 59 s of analysis), and one
+       build did not converge at all under gmin 1e-18.
+     - medium
+     - Fixed. op, zin and power-up run with KLU, as the steady deck already did: 10 s for the same
+       point, with BP within 2 mV of the sparse solver's.
+     - ``benches/op.sp``, ``benches/zin.sp``, ``benches/powerup.sp`` in ``signoff run``
+   * - 65
+     - Found while the balance servo was made one stage. An nfet_01v8_lvt of 2/20 um carries 22 %
+       more at 1.1 V of Vds than at 0.3 V, so an output mirror on lvt loads held XOUT 9 mV off
+       VCORE/2 at ss_cold. The standard-threshold device still gains 9 % over the same range.
+     - medium
+     - The loads are nfet_01v8 of 2/20 um, and the mirror that feeds the pFET diode has a cascode
+       gated by the tail. The mirror onto BP has none, so BP's own level moves the trip point:
+       XOUT sits 1.2, -2.7 and 4.7 mV off VCORE/2 at zero amplitude at tt, ss_cold and ff_hot.
+     - ``benches/op.sp`` (trip_error_mv) in ``signoff run``
 
 Third and fourth reviews
 ------------------------
@@ -492,6 +531,30 @@ Third and fourth reviews
      - Severity
      - Fix, or the reason for none
      - Covered by
+   * - R32
+     - The balance servo ran out of range at the steady swing: with MP at 300 um BP reached VSS at
+       tt once XOUT swung about 100 mV, and the servo's second stage wound up (our case 54).
+     - high
+     - The servo is one transconductance stage onto BP, so BP is its only high-impedance node and
+       it saturates at a rail without winding up. MP is 900 um. At zero amplitude BP sits at
+       0.765, 0.080 and 1.809 V at tt, ss_cold and ff_hot. Whether it keeps 100 mV of range at the
+       steady point is not known while the search has no root (doc/attempts/steady_root.md).
+     - ``benches/op.sp`` (bp, trip_error_mv); ``benches/steady.py`` at every corner
+   * - R37
+     - No width of MP gives the n-well the span that the skewed corners need.
+     - high
+     - The single-stage servo saturates without winding up, as the plan asks. Its span at sf and fs
+       was not run in this change.
+     - the crossings run, not built
+   * - R39
+     - Counted on both rails the tt current row fails without the BN throttle, and the replica
+       servo's fixed sink of four units costs VDD18 whatever the throttle.
+     - high
+     - The detector starves the replica's reference sink, so the servo draws twice the replica's
+       current from VDD18 and no more. BN is pulled from VDD18 by a quarter of the replica's current
+       against a tenth of a bias unit, so the throttled header takes BN to VSS. The current by
+       consumer at tt is in doc/regulator.md.
+     - ``python -m study.consumers tt``; ``benches/steady.py`` at tt
    * - R33
      - XIN's DC current at ss_cold is femtoamperes, because Rf with its drawn diffusion areas is
        far above the study's figure, so the search could not move XIN on it and stopped while

@@ -3,7 +3,7 @@
 # XO_CORE
 # width is per finger; the device's total width is width times fingers
 MN = {"device": "nfet_01v8_lvt", "width": 10.0, "length": 1.25, "fingers": 220, "rows": 4}
-MP = {"device": "pfet_01v8_lvt", "width": 10.0, "length": 0.35, "fingers": 30, "rows": 1}
+MP = {"device": "pfet_01v8_lvt", "width": 10.0, "length": 0.35, "fingers": 90, "rows": 3}
 MFN = {"device": "nfet_01v8_lvt", "width": 4.2, "length": 0.5, "fingers": 2}
 MFP = {"device": "pfet_01v8_lvt", "width": 0.42, "length": 0.5, "fingers": 1}
 RF = {"device": "pfet_01v8_lvt", "width": 0.42, "length": 1.0}   # each of the two series devices
@@ -52,9 +52,6 @@ SERVO = {
     "diode": {"device": "nfet_01v8_lvt", "width": 5.0, "length": 1.0, "fingers": 4},
     "mirror": BIAS_P,
 }
-# VCTRL's capacitor integrates the detector's steering current over many cycles; with one unit the
-# detector and header followed each cycle's swing and held a period-2 state at ff_hot.
-CTRL_CAP = {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 16}
 # VDD reaches the header, the replica and the BN pull through a standard-threshold nFET that
 # the VDD18 power-good turns on; with VDD18 absent its gate is at 0 and it leaks 3 pA/um at ff_hot.
 SWITCH = {"device": "nfet_01v8", "width": 5.0, "length": 0.5, "fingers": 2}
@@ -68,38 +65,41 @@ DETECTOR = {
     "sense": {"device": "nfet_01v8_lvt", "width": 10.0, "length": 1.0, "fingers": 1},
     "mirror": {"device": "pfet_01v8_lvt", "width": 0.42, "length": 20.0},
     "ratio": (2, 5),   # the mirror's input and output fingers; the loop holds mean I(XOUT side) at 2.5 times the DC side
-    "steer": {"device": "pfet_01v8_lvt", "width": 0.42, "length": 20.0, "fingers": 1},
-    "source_units": 5,   # units of BIAS_P that the detector can steer into VCTRL
-    "source_rows": 5,
+    # DA starves the replica's reference sink, so a throttled header draws less from VDD18, not more
+    "starve": {"device": "nfet_01v8_lvt", "width": 2.0, "length": 1.0, "fingers": 1},
+    # DA integrates the detector's current; without it DA and the header followed each cycle's
+    # swing and held a period-2 state at tt and ss_cold
+    "integrator": {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 16},
 }
-FILTER = {
-    "resistor": {"device": "pfet_01v8_lvt", "width": 0.42, "length": 1.0},
-    "cap": {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 16},
-}
-# BN is pulled toward VDD by about one bias unit, mirrored onto the switched VDD.
-BN_PULL = {"device": "pfet_01v8_lvt", "width": 10.0, "length": 2.0, "fingers": 2}
-REGULATOR_PORTS = ("VDD", "VDD18", "VSS", "VCORE", "XOUT", "BN", "VCTRL", "VF", "NB", "PB", "PG")
+# BN is pulled up from VDD18 by a quarter of the replica's current, so the pull follows the header's
+# throttle, and a tenth of a bias unit sinks it, which takes BN to VSS once the replica carries
+# less than 0.4 bias units. A current pull from VDD18 lets BN rise to where the p-well's junction
+# takes it, above VDD at ss_cold; a pFET mirror on VDD passed only 0.09 nA there.
+BN_PULL = {"device": "pfet_01v8_lvt", "width": 0.42, "length": 20.0, "fingers": 4}
+BN_SENSE = {"device": "nfet_01v8_lvt", "width": 5.0, "length": 1.0, "fingers": 1}
+BN_SINK = {"device": "nfet_01v8_lvt", "width": 0.42, "length": 4.0, "fingers": 1}
+REGULATOR_PORTS = ("VDD", "VDD18", "VSS", "VCORE", "XOUT", "BN", "VCTRL", "VH", "NB", "PB", "PG")
 
 
 def regulator():
     return {"bias": bias(), "header": HEADER, "replica": REPLICA, "units": REFERENCE_UNITS, "servo": SERVO,
-            "ctrl_cap": CTRL_CAP, "switch": SWITCH, "good": GOOD, "detector": DETECTOR, "filter": FILTER,
-            "bn_pull": BN_PULL}
+            "switch": SWITCH, "good": GOOD, "detector": DETECTOR,
+            "bn_pull": BN_PULL, "bn_sense": BN_SENSE, "bn_sink": BN_SINK}
 
 
 # BULK NETWORK OF XO_TOP
-# The balance servo holds XOUT's mean at VCORE/2 by moving BP; its pair has 140 um2 a side. The
-# pair is standard-threshold because an lvt pFET at ff_hot lifts its source only 8 mV above its
-# inputs at a nanoampere, which leaves it in triode.
+# The balance servo is one transconductance stage onto BP, whose only high-impedance node is BP
+# itself, so it saturates at a rail with no inner node to wind up. Its pair has 140 um2 a side and
+# is standard-threshold because an lvt pFET at ff_hot lifts its source only 8 mV above its inputs
+# at a nanoampere, which leaves it in triode.
 BALANCE = {
     "pair": {"device": "pfet_01v8", "width": 5.0, "length": 7.0, "fingers": 4},
-    "load": {"device": "nfet_01v8_lvt", "width": 5.0, "length": 7.0, "fingers": 4},
-    "gain": {"device": "nfet_01v8_lvt", "width": 5.0, "length": 7.0, "fingers": 4},
-    "tail_units": 2,   # units of BIAS_P
-    "out_units": 1,
+    # standard-threshold and long, since an lvt nFET's current rises 22 % from 0.3 to 1.1 V of Vds
+    "load": {"device": "nfet_01v8", "width": 2.0, "length": 20.0, "fingers": 4},
+    "tail_units": 1,   # units of BIAS_P
+    "up": {"device": "pfet_01v8_lvt", "width": 0.42, "length": 20.0, "fingers": 2},
     # VCORE/2 from two equal diodes; 160 um2 each keeps the trip point's 3-sigma error near 3 mV at tt
     "half": {"device": "pfet_01v8_lvt", "width": 2.0, "length": 20.0, "fingers": 4},
-    "comp": {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 4},
 }
 CIN = {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 15}
 COUT = {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 39}

@@ -45,14 +45,14 @@ def units(size, count):
 
 
 def xo_regulator(sizes=None):
-    """The header with its replica servo, the amplitude detector and filter, the power switch and the bias.
+    """The header with its replica servo, the amplitude detector, the power switch and the bias.
 
     The replica carries REFERENCE_UNITS of the bias, mirrored up onto VCTRL against the same
     units sunk from it, so VCTRL settles where the replica carries exactly that and the header
     passes its width ratio times it. Where no VCTRL can make the replica carry it (ss_cold),
-    VCTRL falls to VSS and the header is fully on. The detector steers current into VCTRL
-    once XOUT's swing lifts the mean current of the device on XOUT 2.5 times over the one on
-    the filter node VF.
+    VCTRL falls to VSS and the header is fully on. Once XOUT's swing lifts the mean current of
+    the detector's device on XOUT 2.5 times over the one on VH, DA falls and
+    starves the reference sink, and BN's pull, a quarter of the replica's current, follows.
     """
     sizes = sizes or design.regulator()
     subckt = Subckt("xo_regulator", design.REGULATOR_PORTS)
@@ -75,39 +75,38 @@ def xo_regulator(sizes=None):
     add_mos(subckt, "MSW", sizes["switch"], "VDD", "PG", "VSW", "VSS")
 
     # BN PULL
-    # About one bias unit pulls BN toward the switched VDD. Behind the switch it cannot draw
-    # from VDD while the bias's start-up kicks NB high, before PG.
-    add_mos(subckt, "MNS", unit_n, "BND", "NB", "VSS", "VSS")
-    # A matched row whose end dummies sit on VSW with their gates on the well.
+    # A quarter of the replica's current is mirrored onto BN from VDD18 against a tenth of a bias
+    # unit, so BN falls to VSS once the header is throttled. The replica sits behind the switch,
+    # so the pull is off until PG.
+    add_mos(subckt, "MNS", sizes["bn_sense"], "BND", "RD", "VSS", "VSS")
     pull = sizes["bn_pull"]
     subckt.merge(mirror("bn_pull", pull, pull["fingers"] // 2, 1), "MNP",
-                 {"IN": "BND", "OUT": "BN", "S": "VSW", "B": "VDD"})
+                 {"IN": "BND", "OUT": "BN", "S": "VDD18", "B": "VDD18"})
+    add_mos(subckt, "MNK", sizes["bn_sink"], "BN", "NB", "VSS", "VSS")
 
     # HEADER AND REPLICA
     add_mos(subckt, "MH", sizes["header"], "VCORE", "VCTRL", "VSW", "VDD")
     add_mos(subckt, "MHR", sizes["replica"], "RD", "VCTRL", "VSW", "VDD")
-    add_mim(subckt, "CC", sizes["ctrl_cap"], "VCTRL", "VSS")
 
     # REPLICA SERVO
+    # The reference sink's cascode is the detector's output, so a swing starves the reference and
+    # the replica's mirrored current follows it down.
     servo = sizes["servo"]
+    detector = sizes["detector"]
     add_mos(subckt, "MRD", servo["diode"], "RD", "RD", "VSS", "VSS")
     add_mos(subckt, "MRM", servo["diode"], "PD", "RD", "VSS", "VSS")
     add_mos(subckt, "MPD", servo["mirror"], "PD", "PD", "VDD18", "VDD18")
     add_mos(subckt, "MPM", servo["mirror"], "VCTRL", "PD", "VDD18", "VDD18")
-    add_mos(subckt, "MRS", units(unit_n, sizes["units"]), "VCTRL", "NB", "VSS", "VSS")
-
-    # AMPLITUDE FILTER
-    subckt.merge(pseudo_resistor("rp", sizes["filter"]["resistor"]), "MRP", {"A": "XOUT", "B": "VF", "MID": "RPMID"})
-    add_mim(subckt, "CF", sizes["filter"]["cap"], "VF", "VSS")
+    add_mos(subckt, "MRC", detector["starve"], "VCTRL", "DA", "RS", "VSS")
+    add_mos(subckt, "MRS", units(unit_n, sizes["units"]), "RS", "NB", "VSS", "VSS")
 
     # AMPLITUDE DETECTOR
-    detector = sizes["detector"]
     inputs, outputs = detector["ratio"]
     add_mos(subckt, "MDA", detector["sense"], "DA", "XOUT", "VSS", "VSS")
-    add_mos(subckt, "MDB", detector["sense"], "DB", "VF", "VSS", "VSS")
+    # The reference device sits on VH, the balance servo's VCORE/2, where XOUT's mean is held. A
+    # pseudo-resistor filter from XOUT rectified the swing and stood 26 mV above XOUT's mean at tt.
+    add_mos(subckt, "MDB", detector["sense"], "DB", "VH", "VSS", "VSS")
     add_mos(subckt, "MDC", dict(detector["mirror"], fingers=inputs), "DB", "DB", "VDD18", "VDD18")
     add_mos(subckt, "MDD", dict(detector["mirror"], fingers=outputs), "DA", "DB", "VDD18", "VDD18")
-    add_mos(subckt, "MDS", dict(units(unit_p, detector["source_units"]), rows=detector["source_rows"]), "DS", "PB",
-            "VDD18", "VDD18")
-    add_mos(subckt, "MDE", detector["steer"], "VCTRL", "DA", "DS", "VDD18")
+    add_mim(subckt, "CD", detector["integrator"], "DA", "VSS")
     return subckt

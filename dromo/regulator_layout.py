@@ -15,12 +15,12 @@ NAME = "xo_regulator"
 # PLACEMENT
 TILE_GAP = 1.5      # between tiles, and from a band to the channel
 CAP_GAP = 2.5       # beside a MIM array, room for its exit riser
-CF_INSET = 4.0      # CF's plate below the chain's edge at the channel
+CD_INSET = 4.0      # CD's plate below the chain's edge at the channel
 
 # CHANNEL
 # Nets from the lower band take the low tracks, so that few risers cross the channel.
-NETS = ("VSS", "BRS", "BRG", "VF", "XOUT", "RD", "BN", "BND", "VSW", "VDD", "VCORE", "PG", "PGB", "PGD", "PGN", "BY", "NB",
-        "VCTRL", "PD", "PB", "DS", "DA", "DB", "VDD18")
+NETS = ("VSS", "BRS", "BRG", "VH", "XOUT", "RD", "BN", "BND", "VSW", "VDD", "VCORE", "PG", "PGB", "PGD", "PGN", "BY", "NB",
+        "VCTRL", "PD", "PB", "RS", "DA", "DB", "VDD18")
 
 
 # TILES
@@ -63,7 +63,7 @@ def parts(sizes):
     mirror = cells.expect(unit_n, "nfet_01v8_lvt")
     tiles["bmn"] = (matched.mirror("bmn", mirror["device"], mirror["width"], mirror["length"],
                                    mirror["fingers"] // 2, sizes["units"]),
-                    {"IN": "NB", "OUT": "VCTRL", "S": "VSS", "B": "VSS"})
+                    {"IN": "NB", "OUT": "RS", "S": "VSS", "B": "VSS"})
     wide = dict(unit_n, fingers=unit_n["fingers"] * bias["K"])
     tiles["bmn2"] = (_nfet("bmn2", wide), {"S": "BRS", "D": "PB", "G": "NB", "B": "VSS"})
     resistor = bias["R"]
@@ -92,44 +92,36 @@ def parts(sizes):
     tiles["msw"] = (_nfet("msw", sizes["switch"]), {"S": "VSW", "D": "VDD", "G": "PG", "B": "VSS"})
 
     # BN PULL
-    tiles["mns"] = (_nfet("mns", unit_n), {"S": "VSS", "D": "BND", "G": "NB", "B": "VSS"})
+    tiles["mns"] = (_nfet("mns", sizes["bn_sense"]), {"D": "BND", "G": "RD"})
     pull = cells.expect(sizes["bn_pull"], "pfet_01v8_lvt")
-    tiles["mnp"] = (matched.mirror("mnp", pull["device"], pull["width"], pull["length"], pull["fingers"] // 2, 1),
-                    {"IN": "BND", "OUT": "BN", "S": "VSW", "B": "VDD"})
+    tiles.update(_halves("mnp", pull, {"IN": "BND", "OUT": "BN", "S": "VDD18", "B": "VDD18"}))
+    tiles["mnk"] = (_nfet("mnk", sizes["bn_sink"]), {"D": "BN", "G": "NB"})
 
     # HEADER AND REPLICA
     header = sizes["header"]
     tiles["mh"] = (_pfet("mh", header, rows=header["rows"]), {"S": "VSW", "D": "VCORE", "G": "VCTRL", "B": "VDD"})
     tiles["mhr"] = (_pfet("mhr", sizes["replica"]), {"S": "VSW", "D": "RD", "G": "VCTRL", "B": "VDD"})
-    tiles["cc"] = (_cap("cc", sizes["ctrl_cap"], 4, 4, "VCTRL"), {})
 
     # REPLICA SERVO
     diode = cells.expect(servo["diode"], "nfet_01v8_lvt")
     tiles["mrd"] = (matched.mirror("mrd", diode["device"], diode["width"], diode["length"], diode["fingers"] // 2, 1),
                     {"IN": "RD", "OUT": "PD", "S": "VSS", "B": "VSS"})
     tiles.update(_halves("mpd", servo["mirror"], {"IN": "PD", "OUT": "VCTRL", "S": "VDD18", "B": "VDD18"}))
-
-    # AMPLITUDE FILTER
-    resistor = cells.expect(sizes["filter"]["resistor"], "pfet_01v8_lvt")
-    tiles["mrp"] = (pseudo_resistor("mrp", resistor["width"], resistor["length"]), {"A": "XOUT", "B": "VF"})
-    tiles["cf"] = (_cap("cf", sizes["filter"]["cap"], 4, 4, "VF"), {})
+    tiles["mrc"] = (_nfet("mrc", detector["starve"]), {"S": "RS", "D": "VCTRL", "G": "DA", "B": "VSS"})
 
     # AMPLITUDE DETECTOR
     tiles["mda"] = (_nfet("mda", detector["sense"]), {"D": "DA", "G": "XOUT"})
-    tiles["mdb"] = (_nfet("mdb", detector["sense"]), {"D": "DB", "G": "VF"})
+    tiles["mdb"] = (_nfet("mdb", detector["sense"]), {"D": "DB", "G": "VH"})
     mirror = dict(detector["mirror"])
     tiles["mdc"] = (_pfet("mdc", dict(mirror, fingers=inputs)), {"D": "DB", "G": "DB"})
     tiles["mdd"] = (_pfet("mdd", dict(mirror, fingers=outputs)), {"D": "DA", "G": "DB"})
-    source = dict(unit_p, fingers=unit_p["fingers"] * detector["source_units"])
-    tiles["mds"] = (_pfet("mds", source, rows=detector["source_rows"]),
-                    {"S": "VDD18", "D": "DS", "G": "PB", "B": "VDD18"})
-    tiles["mde"] = (_pfet("mde", detector["steer"]), {"S": "DS", "D": "VCTRL", "G": "DA", "B": "VDD18"})
+    tiles["cd"] = (_cap("cd", detector["integrator"], 4, 4, "DA"), {})
     return tiles
 
 
 # the single-row tiles whose source is their bulk, tied to their ring in place of a riser
 TIED = {"bmsl": "VDD18", "bmss": "VSS", "bmsk": "VDD18", "bmsp": "VDD18", "mda": "VSS", "mdb": "VSS",
-        "mdc": "VDD18", "mdd": "VDD18", "mgc": "VDD18", "mgr": "VSS"}
+        "mdc": "VDD18", "mdd": "VDD18", "mgc": "VDD18", "mgr": "VSS", "mns": "VSS", "mnk": "VSS"}
 
 # neighbours whose ring sides are level and joined on met1 across the gap; the second needs no riser
 BRIDGES = ((("mh", "B"), ("mhr", "B")), (("bmp_1", "B"), ("bmsk", "B")), (("bmsk", "B"), ("bmsp", "B")),
@@ -140,12 +132,13 @@ BRIDGED = {second for _, second in BRIDGES}
 # FLOORPLAN
 # Shelves from the channel outwards. The lower band is flipped, so every tile's bulk ring side
 # faces the channel. MIM arrays take the outermost shelf, since no riser may cross a plate.
-LOWER = [["bmn"], ["bmn2", "mrd", "mns"], ["mda", "mdb", "mh", "mhr", "mgc", "mgr"],
-         ["mg1", "mg2", "mg3", "msw", "mnp", "bcsy", "cc"]]
-# Small tiles alternate between the two ends of the mirror rows, to spread their risers.
-UPPER = [["bmf", "mrp", "bmp_0"], ["bmp_1", "bmsk", "bmsp"], ["bmss", "mpd_0"], ["mpd_1"], ["mdd", "cg"]]
-BESIDE_MDS = [["mdc"], ["mde", "bmsl"]]
-EXITS = {"bcsy": -1, "cc": 1, "cg": 1, "cf": 1}   # side of the array where its top plate leaves
+LOWER = [["bmn"], ["bmn2", "mrd", "mns", "mnk"], ["mda", "mdb", "mh", "mhr", "mgc", "mgr"],
+         ["mg1", "mg2", "mg3", "msw", "bcsy"]]
+# Small tiles alternate between the two ends of the mirror rows, to spread their risers. BMSS
+# sits at the right end, because at the left its VSS jog pushes MDD's DB riser past the cell's edge.
+UPPER = [["mdc", "mrc", "bmsl"], ["bmf", "bmp_0"], ["bmp_1", "bmsk", "bmsp"], ["mpd_0", "bmss"], ["mpd_1"],
+         ["mnp_0"], ["mnp_1"], ["mdd", "cg"]]
+EXITS = {"bcsy": -1, "cg": 1, "cd": 1}   # side of the array where its top plate leaves
 
 
 # SHELVES
@@ -210,22 +203,20 @@ def xo_regulator(sizes=None):
     chain_x0, chain_x1 = placed["chain"][1]
     _stack(cell, tiles, LOWER, snap(chain_x1 + TILE_GAP), lower_edge, True, placed)
 
-    # CF OVER THE CHAIN
-    # The chain has no metal above met2 inside its ring, so CF sits over it and costs no area.
+    # CD OVER THE CHAIN
+    # The chain has no metal above met2 inside its ring, so CD sits over it and costs no area.
     # Its top edge keeps clear of the risers at the chain's channel side.
-    cf = tiles["cf"][0]
-    cx0, cy0, cx1, cy1 = cf.bbox
+    cd = tiles["cd"][0]
+    cx0, cy0, cx1, cy1 = cd.bbox
     left = snap(chain_x0 + (chain_x1 - chain_x0 - (cx1 - cx0)) / 2)
-    top = snap(lower_edge - CF_INSET)
-    placed["cf"] = (place(cell, cf, left - cx0, top + cy0, flip=True), (left, snap(left + cx1 - cx0)))
+    top = snap(lower_edge - CD_INSET)
+    placed["cd"] = (place(cell, cd, left - cx0, top + cy0, flip=True), (left, snap(left + cx1 - cx0)))
     chain_box = tiles["chain"][0].bbox
     if top - (cy1 - cy0) < lower_edge - (chain_box[3] - chain_box[1]):
-        raise ValueError("CF does not fit over the chain")
+        raise ValueError("CD does not fit over the chain")
 
     # UPPER BAND
-    depth, end = _shelf(cell, tiles, ["mds"], 0.0, upper_edge, False, placed)
-    _stack(cell, tiles, BESIDE_MDS, snap(end + TILE_GAP), upper_edge, False, placed)
-    _stack(cell, tiles, UPPER, 0.0, snap(upper_edge + depth + TILE_GAP), False, placed)
+    _stack(cell, tiles, UPPER, 0.0, upper_edge, False, placed)
 
     # MIM PLATES
     caps = {}
@@ -249,7 +240,7 @@ def xo_regulator(sizes=None):
         rect(cell, "met1", min(ax1, bx1) - 0.5, ay0, max(ax0, bx0) + 0.5, ay1)
 
     # CHAIN END
-    # The chain's far end B is VSS, tied to its own ring on met1 so that no riser crosses CF.
+    # The chain's far end B is VSS, tied to its own ring on met1 so that no riser crosses CD.
     pins = placed["chain"][0]
     _, bx0, by0, bx1, by1 = pins["B"]
     _, _, _, ring_x1, _ = pins["SUB"]

@@ -8,7 +8,7 @@ import numpy
 from . import newton
 from .steady import FAST, STATIC, MEASURED, PERIOD, SETTLE_LEAST, SETTLE_MOST, SETTLE_TIMES, IM_LEAST, IM_MOST, LIMIT
 
-SWING_GUESS = 0.10                   # V across the pins that the first Im aims at
+SWING_GUESS = 0.18                   # V across the pins that the first Im aims at, near the detector's swing
 ALTERNATION = 0.05                   # even and odd cycles that differ more than this are a period-2 state
 # Units: ln Im; mV for a node; the residuals are Rnet over Rm, pA of DC-path current, and mV of
 # offset for the nodes that the side run solves (XIN and Rf's inner net).
@@ -21,6 +21,10 @@ WARM = 32                            # cycles of the run that the search starts 
 RETAINED = 0.5                       # least fraction of its preset that an unknown keeps
 BRACKET = 3.0                        # ln Im either side of the start within which Rnet must change sign
 SINE = math.pi / 2
+# A node with this much capacitance is tested as a candidate whatever its time constant at zero
+# amplitude. The detector's output integrates on 4 pF, but at zero amplitude it rails, where it
+# read 1.9 cycles at ff_hot.
+CANDIDATE_CAPACITANCE = 1e-12
 
 
 @dataclass
@@ -50,13 +54,14 @@ def plan(levels, across, points, gain=1.0, side=()):
 
     A node that would need more than SETTLE_MOST cycles to settle is a candidate unknown; the
     evaluation settles for SETTLE_TIMES time constants of the slowest node that is not. A negative
-    time constant is an inductive admittance, a node inside a loop, and counts by its size. XOUT
-    follows XIN and the supply within a cycle, and its admittance shows the loops through them, so
-    it does not count.
+    time constant is an inductive admittance, a node inside a loop, and counts by its size. A node
+    with CANDIDATE_CAPACITANCE or more is a candidate too. XOUT follows XIN and the supply within
+    a cycle, and its admittance shows the loops through them, so it does not count.
     """
     cycles = {node: point.tau / PERIOD for node, point in points.items()}
     slow = [node for node, tau in cycles.items()
-            if node not in FAST and not STATIC.match(node) and SETTLE_TIMES * abs(tau) > SETTLE_MOST]
+            if node not in FAST and not STATIC.match(node)
+            and (SETTLE_TIMES * abs(tau) > SETTLE_MOST or points[node].capacitance >= CANDIDATE_CAPACITANCE)]
     fast = [abs(tau) for node, tau in cycles.items() if node not in slow and not STATIC.match(node) and node not in FAST]
     settle = max(SETTLE_LEAST, math.ceil(SETTLE_TIMES * max(fast, default=0)))
     return Plan(slow, settle, levels, across, points, gain=gain, side=tuple(side), candidates=list(slow))

@@ -11,8 +11,9 @@ def balance_servo(subckt, sizes=None):
     VH is VCORE/2 from two equal pFET diodes in series, each in its own well tied to its
     source, so both carry the same current at the same gate drive. XOUT is sensed at the
     gate directly: the pair's odd transfer nulls the mean of a symmetric swing, and a filter
-    in front would put its lag inside the loop. The second stage and the Miller capacitor
-    make the servo an integrator whose output swings from VSS to VDD18.
+    in front would put its lag inside the loop. Each side's current is mirrored onto BP, one
+    through a pFET mirror on VDD18, so BP swings from VSS to VDD18 and is the stage's only
+    high-impedance node.
     """
     sizes = sizes or design.BALANCE
     unit_p = design.BIAS_P
@@ -21,17 +22,21 @@ def balance_servo(subckt, sizes=None):
     add_mos(subckt, "MVH1", sizes["half"], "VH", "VH", "VCORE", "VCORE")
     add_mos(subckt, "MVH2", sizes["half"], "VSS", "VSS", "VH", "VH")
 
-    # INPUT PAIR AND LOAD
+    # INPUT PAIR AND LOADS
     add_mos(subckt, "MBT", regulator.units(unit_p, sizes["tail_units"]), "BT", "PB", "VDD18", "VDD18")
     add_mos(subckt, "MBA", sizes["pair"], "BLA", "VH", "BT", "BT")
     add_mos(subckt, "MBB", sizes["pair"], "BLB", "XOUT", "BT", "BT")
     add_mos(subckt, "MLA", sizes["load"], "BLA", "BLA", "VSS", "VSS")
-    add_mos(subckt, "MLB", sizes["load"], "BLB", "BLA", "VSS", "VSS")
+    add_mos(subckt, "MLB", sizes["load"], "BLB", "BLB", "VSS", "VSS")
 
-    # OUTPUT STAGE
-    add_mos(subckt, "MBG", sizes["gain"], "BP", "BLB", "VSS", "VSS")
-    add_mos(subckt, "MBO", regulator.units(unit_p, sizes["out_units"]), "BP", "PB", "VDD18", "VDD18")
-    add_mim(subckt, "CBC", sizes["comp"], "BP", "BLB")
+    # OUTPUT MIRRORS
+    # MOA's cascode has its gate on the tail, so MOA's drain sits near its diode's and the
+    # mirror carries no offset from the pFET diode's 1 V.
+    add_mos(subckt, "MOA", sizes["load"], "BC", "BLA", "VSS", "VSS")
+    add_mos(subckt, "MOC", sizes["load"], "BU", "BT", "BC", "VSS")
+    add_mos(subckt, "MOU", sizes["up"], "BU", "BU", "VDD18", "VDD18")
+    add_mos(subckt, "MOP", sizes["up"], "BP", "BU", "VDD18", "VDD18")
+    add_mos(subckt, "MOB", sizes["load"], "BP", "BLB", "VSS", "VSS")
 
 
 def xo_top():

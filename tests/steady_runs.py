@@ -10,6 +10,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from dromo import corners, dcpath, search, steady  # noqa: E402
+from dromo.ngspice import SpiceError  # noqa: E402
 
 CRYSTAL = steady.Crystal(35e3, 3.0e-15, 1.35e-12, 6.0e-12)
 
@@ -75,7 +76,11 @@ def phases(folder, netlist):
                                          ("tight", start, 0.0, "reltol=1e-5 vntol=1e-7 abstol=1e-14")):
         if options:
             test.session.command(f"option {options}")
-        figures = test.run(im, state, 22, 16, phase=phase)
+        try:
+            figures = test.run(im, state, 22, 16, phase=phase)
+        except SpiceError as error:
+            results[label] = {"error": str(error)[:300]}
+            continue
         results[label] = {"rnet": [figures.rnet_ratio, figures.rnet_noise],
                           "xin": [figures.currents["xin"], figures.noise["xin"]]}
     return results

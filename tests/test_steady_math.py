@@ -252,8 +252,8 @@ def test_driving_point():
 
 
 # PLAN
-def plan(cycles):
-    points = {node: steady.DrivingPoint(1e9, 10e-12, value * PERIOD) for node, value in cycles.items()}
+def plan(cycles, capacitance=0.1e-12):
+    points = {node: steady.DrivingPoint(1e9, capacitance, value * PERIOD) for node, value in cycles.items()}
     return search.plan({}, 0j, points)
 
 
@@ -275,6 +275,11 @@ def test_plan_limits_and_special_nodes():
 
     assert plan({"x1.bp": -10.0}).slow == ["x1.bp"]
     assert plan({"x1.bp": -5.0}).settle == plan({"x1.bp": 5.0}).settle
+
+
+def test_a_node_with_a_capacitor_is_a_candidate_however_fast():
+    assert plan({"x1.rda": 1.9}, search.CANDIDATE_CAPACITANCE * 1.01).slow == ["x1.rda"]
+    assert plan({"x1.rda": 1.9}, search.CANDIDATE_CAPACITANCE * 0.99).slow == []
 
     assert plan({"xout": 100.0}).slow == []
     assert plan({"xout": -100.0}).settle == steady.SETTLE_LEAST

@@ -1,26 +1,28 @@
 # Amplitude regulator
 
-The regulator sets the core's start-up current and is to throttle it once the crystal swings.
+The regulator sets the core's start-up current and throttles it once the crystal swings.
 A pfet_01v8_lvt header between VDD and VCORE takes its gate, VCTRL, from a servo on VDD18 that
-makes a one-finger replica of the header carry four units of the bias current. The header
-then passes its width ratio, 144, times that whenever the core can take it. Where no VCTRL can
-make the replica carry its share, as at ss_cold, the servo drives VCTRL to the ground and the
-header is fully on. The bias is a beta-multiplier on VDD18 (section Bias below), so the cell
-needs VDD18, and a power switch keeps VDD off the header until VDD18 is good.
+makes a one-finger replica of the header carry a reference current. At zero amplitude the
+reference is four units of the bias current, and the header passes its width ratio, 144,
+times that whenever the core can take it. Where no VCTRL can make the replica carry its share,
+as at ss_cold, the servo drives VCTRL to the ground and the header is fully on. Once XOUT
+swings, the amplitude detector starves the reference, so the header and, through BN, the
+NMOS p-well throttle the core together. The bias is a beta-multiplier on VDD18 (section Bias
+below), so the cell needs VDD18, and a power switch keeps VDD off the header until VDD18 is good.
 
 `dromo/regulator.py` writes the schematic (`xo_regulator`) and `dromo/regulator_layout.py`
 draws it. The cell is clean in DRC, LVS and extraction in `signoff run`, and our rules check
-passes on it.
+passes on it. The balance servo, which moves BP, sits in xo_top beside it (section Balance servo).
 
 | Port | Function |
 |---|---|
 | VDD, VSS | 0.3 V rail and ground |
-| VDD18 | 1.8 V rail for the bias, the servo, the detector and the power-good |
+| VDD18 | 1.8 V rail for the bias, the servo, the detector, the BN pull and the power-good |
 | VCORE | the header's drain, the core's supply |
-| XOUT | sensed by the amplitude detector and its filter |
-| BN | the pull on MN's p-well, about one bias unit from the switched VDD |
+| XOUT | sensed by the amplitude detector |
+| VH | VCORE/2 from the balance servo, the detector's reference level |
+| BN | MN's p-well, pulled from VDD18 and sunk to VSS |
 | VCTRL | the header's gate |
-| VF | the filter node, XOUT through a pseudo-resistor into 16 MIM units |
 | NB, PB | the bias's gates, for the balance servo in xo_top |
 | PG | the power-good |
 
@@ -30,106 +32,132 @@ passes on it.
 |---|---|
 | header | pfet_01v8_lvt, 144 fingers of 2.5/0.35 um in four rows |
 | replica | one finger of the same, beside it |
-| replica servo | the replica into an nfet_01v8_lvt diode (4 x 5/1 um), mirrored onto a pFET diode on VDD18 and back up into VCTRL, against four bias units sunk from VCTRL |
-| VCTRL capacitor | 16 MIM units of 11 x 11 um |
+| replica servo | the replica into an nfet_01v8_lvt diode (4 x 5/1 um), mirrored onto a pFET diode on VDD18 and back up into VCTRL, against four bias units sunk from VCTRL through the starve device |
+| starve device | nfet_01v8_lvt 2/1 um in series with the four-unit sink, gate on the detector's output DA |
 | power switch | nfet_01v8, 2 x 5/0.5 um, from VDD to the header's source |
 | power-good | an inverter on the bias's start-up node, a quarter unit charging 8 MIM units on PGD, two more inverters |
-| BN pull | one bias unit mirrored by pfet_01v8_lvt 10/2 um from the switched VDD |
-| filter | two pfet_01v8_lvt 0.42/1 um as a pseudo-resistor from XOUT to VF, 16 MIM units on VF |
-| detector | nfet_01v8_lvt 10/1 um on XOUT and on VF, a 2:5 pFET mirror on VDD18, a source of five bias units steered into VCTRL |
+| BN pull | nfet_01v8_lvt 5/1 um on the replica's diode, a quarter of the replica's current, mirrored onto BN by pfet_01v8_lvt 4 x 0.42/20 um on VDD18 |
+| BN sink | nfet_01v8_lvt 0.42/4 um on NB, about a tenth of a bias unit |
+| detector | nfet_01v8_lvt 10/1 um on XOUT and on VH, a 2:5 pFET mirror on VDD18 into DA, 16 MIM units on DA |
 
-The servo works in current, so VCTRL is its only high-impedance node and the loop needs no
-compensation beyond the header's gate and VCTRL's capacitor. That capacitor was one MIM unit
-until the steady bench found a period-2 state at ff_hot, in which the detector and the header
-followed each cycle's swing; 16 units integrate the detector's current over many cycles
-(doc/steady.md). Its output swings from VSS to VDD18.
-That matters at ff_hot, where an lvt header with its gate at VDD still passes 48 nA/um and
-VCTRL must rise about 0.25 V above VDD. A diode-connected replica on VDD, which we tried first,
-cannot do that. In a scratch run that is not kept it left VCTRL at 0.298 V at ff_hot, and the
-core took 1.68 uA.
+The servo works in current, so VCTRL and DA are its only high-impedance nodes. The detector
+compares the mean current of a subthreshold nFET on XOUT with 2.5 times that of the same device
+on VH. At zero amplitude the two are equal, the mirror wins, DA sits at VDD18 and the starve
+device passes the four units. A swing whose I0(a / n UT) exceeds 2.5, about 70 mV of amplitude
+at tt, pulls DA down, the starve device passes less, and VCTRL rises until the replica carries
+only what the starve device lets through. The servo's VDD18 current is then twice the replica's,
+so a throttled header costs less from VDD18, not more. The first regulator steered the
+detector's current into VCTRL against a fixed sink of four units, which cost those units
+whatever the throttle (design review, finding 39).
 
-The detector compares the mean current of a subthreshold nFET on XOUT with 2.5 times that of
-the same device on VF. At zero amplitude the two are equal, the mirror wins, DA sits at VDD18
-and the steering pFET is off. A swing whose I0(a / n UT) exceeds 2.5, about 60 mV of amplitude
-at tt, pulls DA down and steers current into VCTRL, which raises it and throttles the header.
-That loop is not measured yet, since the steady bench is not built.
+The detector's reference sits on VH because the balance servo holds XOUT's mean there. The
+first regulator took it from VF, XOUT through a pseudo-resistor into 16 MIM units. Under a
+large swing the pseudo-resistor rectifies, and VF stood 26 mV above XOUT's mean at tt at
+283 mV of swing, which raised the detector's threshold until the swing ran past the row (steady
+search at tt on the first build of this change, doc/attempts/steady_root.md).
+
+DA integrates the detector's current on 16 MIM units (4 pF), so it is the loop's one slow node
+and the integrator that sets the steady swing. Those units sat on VCTRL before. There, against
+the replica's picoamperes at the throttled point, they made a time constant of some seventy
+cycles, which the search could not see from the zero-amplitude point, and with no capacitor on
+either node DA and the header followed each cycle's swing and the search met period-2 states at
+tt and ss_cold (doc/attempts/steady_root.md, third attempt).
+
+The BN pull follows the replica, so at zero amplitude BN sits where MN's p-well junction takes
+the pull (0.38 V at ss_cold, where it forward-biases MN more than the old pull from VDD did), and
+once the throttled replica carries less than about 0.4 bias units the sink takes BN to VSS.
+Finding 39 of the design review puts the core at 5 to 7 nA at tt with BN at VSS against 26 to
+37 nA at its old pull's 0.24 V. The pull is a current from VDD18 and not a pFET mirror from
+the switched VDD, because that mirror's diode could not pass the pull at ss_cold from 0.3 V and
+BN fell 11 mV with the sink in place, which cost 0.37 of rneg_ratio there. A shorter pFET on
+VDD (10/0.5 um) passed it at ss_cold but leaked tens of nanoamperes onto BN at ff_hot.
+
+## Balance servo
+
+The balance servo holds XOUT's mean at VH, VCORE/2 from two equal pFET diodes, by moving BP.
+It is one transconductance stage: a pfet_01v8 pair (4 x 5/7 um a side) on a one-unit tail from
+VDD18, nfet_01v8 diode loads (4 x 2/20 um), and each side's current mirrored onto BP, the
+reference side through a pfet_01v8_lvt mirror on VDD18 (2 x 0.42/20 um). BP is its only
+high-impedance node, so at either rail it saturates without winding up an inner node (finding
+32 of the design review and our case 54, where the second stage of the old two-stage servo wound
+up). The mirror on the reference side has a cascode whose gate is the tail, so its drain sits
+near its diode's instead of 1 V higher. The loads are standard-threshold and long, because an
+nfet_01v8_lvt of 2/20 um carries 22 % more at 1.1 V of Vds than at 0.3 V and the mirror then
+held XOUT 9 mV off VH at ss_cold. The output mirror's own Vds still moves with BP, so XOUT sits
+1.2 mV off VCORE/2 at tt, -2.7 mV at ss_cold and 4.7 mV at ff_hot with BP at 1.81 V (the
+table below); that is the stage's finite gain.
+
+MP is 900 um (90 fingers of 10/0.35 um in three rows), three times the first sizing, so that BP
+has room below it at the steady point. At zero amplitude BP rose from 0.57 V to 0.76 V at tt.
+At ss_cold, where the new BN pull forward-biases MN more, BP sits at 0.08 V. At ff_hot it sits
+at 1.81 V against a VDD18 of 1.98 V. Each 300 um of MP moves BP by about 0.045 V at ss_cold and
+0.1 V at ff_hot, so width alone cannot open both ends (finding 37).
 
 ## Start-up point
 
 The table gives the operating point of xo_top at zero amplitude, from
-`signoff sim signoff/xo32k.toml op --schematic --corner NAME` on 52a24b4. The core current is
-the switch's current less the replica's and the BN pull's.
+`signoff sim signoff/xo32k.toml op --schematic --corner NAME` on this change. The core current is
+the switch's current less the replica's.
 
-| Corner | VCORE (V) | VCTRL (V) | core (nA) | replica (nA) | bias unit (nA) | I(VDD18) (nA) | BP (V) | BN (V) | XOUT off VCORE/2 (mV) |
+| Corner | VCORE (V) | VCTRL (V) | core (nA) | replica (nA) | BN pull (nA) | I(VDD18) (nA) | BP (V) | BN (V) | XOUT off VCORE/2 (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.254 | 0.275 | 180.8 | 2.23 | 0.865 | 11.8 | 0.574 | 0.240 | 0.04 |
-| ss_cold | 0.296 | 0.031 | 30.7 | 1.47 | 0.686 | 7.6 | 0.044 | 0.294 | -0.05 |
-| ff_hot | 0.148 | 0.548 | 319.3 | 2.66 | 1.088 | 17.6 | 1.447 | 0.116 | 0.31 |
+| tt | 0.251 | 0.275 | 188.2 | 2.23 | 0.89 | 12.7 | 0.765 | 0.245 | 1.2 |
+| ss_cold | 0.292 | 0.031 | 65.1 | 1.47 | 0.53 | 7.9 | 0.080 | 0.381 | -2.7 |
+| ff_hot | 0.158 | 0.547 | 309.3 | 2.69 | 1.24 | 19.7 | 1.809 | 0.067 | 4.7 |
 
-At ss_cold the header drops 3.6 mV, inside the 5 mV that doc/study.md allows. At tt and
-ff_hot the replica carries 64 % and 61 % of its four units, because the servo's nFET mirror
-sees 0.2 V on its diode and more than a volt on its output. The ff_hot current therefore
-lies below the 400 to 800 nA that the study gave, and VCORE sits at 0.148 V instead of about
-0.2 V, yet rneg_ratio is 7.1 there. I(VDD18) is the bias, the servo's two mirrors of the
-replica current and the balance servo, from 7.6 to 17.6 nA. The steady current is to be
-measured by the steady bench, where the replica carries far less.
+At ss_cold the header drops 8 mV, more than the 5 mV that doc/study.md allows, because the core
+now takes 65 nA there with BN at 0.38 V. At tt and ff_hot the replica carries 64 % and 62 % of
+its four units, because the servo's nFET mirror sees 0.2 V on its diode and more than a volt on
+its output. I(VDD18) at zero amplitude is the bias, the replica servo, the BN pull, the detector
+and the balance servo.
 
 ## Negative resistance
 
 The zin bench (`benches/zin.sp`) removes the motional branch, keeps C0 and the pin capacitance,
 and drives an AC current across XIN and XOUT at 32.768 kHz. These figures are from
-`signoff run signoff/xo32k.toml` in `.ci/run` on a clean clone of 52a24b4, on the schematic of
+`signoff sim signoff/xo32k.toml zin --schematic --corner NAME` on this change, on the schematic of
 xo_top.
 
-| Corner | rneg_ratio | Gm,eq (uS) | C at XIN, XOUT, across (pF) | pull_ppm |
-|---|---|---|---|---|
-| tt | 12.42 | 7.32 | 9.79, 9.98, 2.58 | 58.5 |
-| ss_cold | 5.16 | 1.97 | 9.51, 11.30, 2.61 | 25.1 |
-| ff_hot | 7.12 | 8.73 | 9.11, 9.33, 2.97 | 69.0 |
+| Corner | rneg_ratio | 40 samples, least to most | Gm,eq (uS) | C at XIN, XOUT, across (pF) | pull_ppm | at 0.15 V |
+|---|---|---|---|---|---|---|
+| tt | 12.46 | 9.09 to 12.77 | 7.73 | 9.76, 9.89, 2.71 | 59.9 | 4.01 |
+| ss_cold | 8.27 | 6.12 to 8.94 | 3.94 | 10.13, 11.11, 2.80 | 30.0 | 0.02 |
+| ff_hot | 8.88 | 6.44 to 9.49 | 8.91 | 9.03, 8.51, 2.89 | 77.6 | 5.12 |
 
-Over the 40 mismatch samples at tt the ratio runs from 11.42 to 12.61 (mean 12.35, sigma
-0.30). The capacitance across the pins includes C0. pull_ppm is the pulling per pF of added
-load at the start-up point, from the capacitance that the motional branch sees there (5.07,
-7.74 and 4.66 pF), so it is not yet the figure of the steady point. The stretch row
-start_at_0v15 gives 2.97 at tt and 4.28 at ff_hot, and at ss_cold and 0.15 V the operating
-point does not converge, so that row is not measured there.
+Every sample at every corner now lies above 5. The first regulator's ss_cold figure was 5.16,
+and 12 of our 40 samples and 16 of the review's draw at seed 20261223 lay below 5 (our case 46,
+finding 36 of the design review). The new BN pull forward-biases MN at ss_cold to 0.38 V, and
+the core takes 65 nA there instead of 31 nA. The draw at seed 20261223 was not run again.
+
+The capacitance across the pins includes C0. pull_ppm is the pulling per pF of added load at
+the start-up point, from the capacitance that the motional branch sees there.
 
 `tests/test_zin.py` holds the ss_cold figure against the Pierce form on the same point's
-Gm,eq and pin capacitances, C1 C2 Gm / (w^2 (C1 C2 + Cb (C1 + C2))^2), within 0.8 to 1.25. The
-bench reads 5.16 and the form 5.46 there. At tt and ff_hot, where gds and the large Gm,eq take
-the point away from the linear form, the form overstates the ratio 1.8 and 3.6 times, so the
-test does not use those corners. COUT is 39 units, five fewer than doc/study.md's 44, because the balance
-servo's input pair puts about 1.2 pF of gate on XOUT. With 44 units ss_cold read 4.85.
+Gm,eq and pin capacitances, C1 C2 Gm / (w^2 (C1 C2 + Cb (C1 + C2))^2).
 
 ## Power-up
 
 The power-up bench reads I(VDD) at the operating point with VDD18 at 0 at every corner that it
 runs. At the hot corner, where the devices are strongest, it also ramps VDD18 from 0 to the
 corner's value over 8 cycles after 2 at 0 (about 0.3 ms) and takes the mean I(VDD) over the ramp.
-It prints the worse of the two. In the `.ci/run` of bb3b05c the schematic of xo_top draws
-0.0006 nA at tt, and 0.039 nA at ff_hot both at the operating point and over the ramp, with the
-power-good still low at the end of it. The row allows 30 nA. The earlier bench held VDD18 at 0
-for 8 cycles and ramped it over 32 and read the same figures (0.0006 and 0.039 nA in the
-`.ci/run` of 52a24b4), at 471 s for tt alone. Scratch copies of the ff_hot deck with 8, 34 and 40
-cycles took 167, 185 and 190 s on one core, so the length of the ramp hardly sets its cost.
+It prints the worse of the two. On this change (`signoff sim signoff/xo32k.toml powerup
+--schematic`) the schematic of xo_top draws 0.0006 nA at tt and 0.038 nA at ff_hot, against
+the row's 30 nA. The BN pull now comes from VDD18, so with VDD18 absent it draws nothing from
+VDD, and its reference is the replica's current, which the switch holds off until PG.
 
 The power-good follows the bias's start-up node. Once the bias runs, a quarter of a bias unit
 charges 2 pF, and PG rises 9.2 ms (tt) and 7.5 ms (ff_hot) after VDD18 starts, from a scratch
-transient of 450 cycles that is not part of the benches. A VDD18 ramp longer than about 7 ms
-would see the header turn on before it ends. The BN pull sits behind the switch too, because
-during the ramp the bias's start-up kick holds NB high, and a pull mirrored from NB onto VDD drew
-2.7 uA at ff_hot.
+transient of 450 cycles on an earlier build that is not part of the benches. A VDD18 ramp longer
+than about 7 ms would see the header turn on before it ends.
 
 ## Layout
 
 The cell is two bands of tiles around a channel of met2 tracks, one a net. The chain of the
-bias lies in the lower band, with the filter capacitor over it. The header, the servo's nFETs,
-the detector's nFETs, the power-good and the switch sit beside the chain, and the long pFET
-mirrors on VDD18 fill the upper band. Every matched pair is a row with end dummies. The cell was
-26,213 um2 in the `.ci/run` of 52a24b4. VCTRL's capacitor, now a 4 x 4 array at the end of the
-outer lower shelf, made it 34,503 um2 in `signoff run --only drc,lvs,pex` on the change, about
-four times what the area table gives its parts.
-The mirrors of 0.42/20 um lie in single rows, and folding them is the first saving.
+bias lies in the lower band. The header, the servo's nFETs, the detector's nFETs, the power-good
+and the switch sit beside the chain, and the long pFET mirrors on VDD18, the BN pull's in two
+rows, fill the upper band. Every matched pair is a row with end dummies. With the filter gone and
+DA's capacitor over the chain the cell is 26,431 um2 in `signoff run --only drc,lvs,pex` on this
+change, against 34,503 um2 before it.
 
 ## Bias
 
@@ -200,7 +228,6 @@ at 0.
 
 ## Not built yet
 
-- The amplitude loop's gain and damping, which need the steady bench and its search.
-- A filter resistor that stays slow at ff_hot (doc/study.md, Slow loops).
 - A power-good that waits for BP to settle, not for a fixed time.
-- Mismatch of the servo's offset on its own, and the crossings.
+- Mismatch of the balance servo's offset on its own, and the crossings.
+- A steady root at any corner with this regulator (doc/attempts/steady_root.md).
