@@ -151,8 +151,9 @@ end, with R before the review's number.
      - high
      - Residuals are the currents in each slow node's DC paths, summed from the pin currents of its
        devices, averaged over 6 measured cycles. At tt the XIN current agrees between a cosine and
-       a sine start within its noise, but Rnet moves by 0.093 Rm and the XIN current by 0.8 % under
-       tighter tolerances, more than the scatter (``miss:steady_residual_noise``).
+       a sine start within its noise, but on the circuit before the regulator's repair Rnet moved by
+       0.093 Rm and the XIN current by 0.8 % under tighter tolerances, more than the scatter. On the
+       repaired circuit all four cases of the test pass.
      - ``tests/test_steady_bench.py`` (KCL at every node, start phase and tolerance)
    * - 19
      - The gm bench cannot force the root's XIN average.

@@ -106,15 +106,9 @@ def phases(tmp_path_factory, xo_top):
 
 
 # Run at tt from one state 32 cycles on from the zero-amplitude point, under the bench's reltol of
-# 1e-4: Rnet moved by 0.093 Rm from the cosine to the sine start against a scatter of 0.006 Rm,
-# and XIN's current by 0.8 % under reltol 1e-5. With MP at 900 um and the one-stage servo the run
-# under tight tolerances stops at 20 ns with a timestep too small on a follower of Rf's side copy.
-@pytest.mark.parametrize("label, name", [
-    ("sine", "xin"),
-    pytest.param("tight", "rnet", marks=pytest.mark.xfail(strict=True, reason="listed miss: steady_tight_tolerance")),
-    pytest.param("sine", "rnet", marks=pytest.mark.xfail(strict=True, reason="listed miss: steady_residual_noise")),
-    pytest.param("tight", "xin", marks=pytest.mark.xfail(strict=True, reason="listed miss: steady_residual_noise")),
-])
+# 1e-4. On the circuit before the regulator's repair Rnet moved by 0.093 Rm from the cosine to the
+# sine start against a scatter of 0.006 Rm, and XIN's current by 0.8 % under reltol 1e-5.
+@pytest.mark.parametrize("label, name", [("sine", "xin"), ("tight", "rnet"), ("sine", "rnet"), ("tight", "xin")])
 def test_residual_does_not_depend_on_start_phase_or_tolerance(phases, label, name):
     for run in ("cosine", label):
         if "error" in phases[run]:

@@ -135,6 +135,38 @@ the start-up point, from the capacitance that the motional branch sees there.
 `tests/test_zin.py` holds the ss_cold figure against the Pierce form on the same point's
 Gm,eq and pin capacitances, C1 C2 Gm / (w^2 (C1 C2 + Cb (C1 + C2))^2).
 
+## Current by consumer
+
+`python -m study.consumers tt` gives every device with a rail pin a rail of its own by consumer,
+runs one transient from the kept start of tt, and averages each rail's current over the six
+measured cycles. The same transient on the netlist as it is must give each rail's whole current
+within 0.1 %, or the tool fails. The search has no root at tt (doc/attempts/steady_root.md), so
+the figures below are at the kept start written on adfe166, with Im of 171.9 nA and 194 mV of
+swing. There the detector has not tripped and the header is not throttled, so this is a state on
+the way up, not the steady point that the budget means.
+
+| Consumer | Rail | At the tt kept start (nA) | Budget at the tt root (nA) |
+|---|---|---|---|
+| core, header and replica | VDD | 273.9 | 10 (core and bulk junctions) |
+| bias | VDD18 | 1.72 | |
+| power-good | VDD18 | 0.001 | |
+| replica servo | VDD18 | 6.97 | |
+| detector | VDD18 | 0.42 | |
+| BN pull | VDD18 | 1.78 | |
+| balance servo | VDD18 | 1.25 | |
+| regulator and servos together | VDD18 | 12.14 | 5 |
+| squarer, level shifters, latch, CLK buffer | VDD, VDD18 | not built | 1 and 6 |
+| total | both | 286.1 | 22 (row: 30) |
+
+Two figures check by hand. The bias is two branches of one unit, 2 x 0.865 nA = 1.73 nA at the
+op bench's unit. The replica servo draws twice the replica's current, and at the op point the
+replica carried 1/84 of the core's current, not 1/144, because its drain sits lower than the
+header's. 273.9 nA / 85 x 2 = 6.4 nA against 6.97 nA. Of the VDD18 share, the bias, the detector
+and the balance servo (3.4 nA) stay whatever the throttle, and the replica servo and the BN pull
+fall with the replica's current. At a throttled core of 10 nA the replica servo would draw about
+0.24 nA and the BN pull almost nothing, about 3.7 nA in all against the budget's 5 nA. That is
+an estimate from these figures, not a run.
+
 ## Power-up
 
 The power-up bench reads I(VDD) at the operating point with VDD18 at 0 at every corner that it

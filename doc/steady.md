@@ -175,27 +175,27 @@ of 13.9 per second, and the run's first steps grow ln Im by 0.30 in 21.5 ms, whi
   the header followed each cycle's swing, so XOUT swung 167 and 88 mV and VCORE sat at 104 and
   63 mV on alternate cycles for all of a 128-cycle transient with Im of 140 nA, started from
   plain `.ic` presets without the holds. With 16 units on VCTRL the same transient settles at
-  128 mV. With 8 units it rings for about ten cycles first. VCTRL now has 16 units, which grows
-  the regulator to 34,503 um2 (design review, case 53).
+  128 mV. With 8 units it rings for about ten cycles first. Those 16 units later moved to the
+  detector's output DA, which integrates the amplitude's error (doc/regulator.md).
 - At tt the balance servo runs out of range once the swing passes about 100 mV. BP sits at VSS
   and the servo's integrator (BLB) winds up, while XOUT's mean stays 14 to 40 mV below VCORE/2.
   The plain 96-cycle transient with Im of 100 nA shows the same, BP falling from 574 mV to 0
-  within 60 cycles (design review, case 54).
+  within 60 cycles (design review, case 54). The servo is now one stage with no inner node to
+  wind up, and MP is 900 um.
 - The residual's scatter understates its error. From one state at tt, Rnet moved by 0.045 Rm
   between a cosine and a sine start and by 0.009 Rm under reltol 1e-5, against a scatter of
-  0.0004 Rm, and XIN's current by 0.7 % under the tight tolerances. These cases stay in the tests
-  as a listed miss (`miss:steady_residual_noise`). The search now measures the part that a sine
-  start shows at its first point and counts it in the convergence test and the figures'
+  0.0004 Rm, and XIN's current by 0.7 % under the tight tolerances. Those cases were a listed
+  miss (`miss:steady_residual_noise`) until the regulator's repair, on whose circuit the same
+  test from the same state passes all four cases. The search still measures the part that a
+  sine start shows at its first point and counts it in the convergence test and the figures'
   tolerance. The part that the tolerances give is not measured.
 - Each point that the search moves to is run again from its own end state, and at ff_hot at
   0.5 V that second run read Rnet up to 0.04 Rm away from the first, while the error from a sine
   start was 0.0008 Rm. That is the settling of the fast nodes after the unknowns' change, not
   noise. It shrinks as the steps do, and the root is judged on runs from its own state.
-- At ss_cold VF's DC-path current near the point where the search stands is a few
-  femtoamperes, as XIN's was. The filter's pseudo-resistor is the same device as Rf, but VF also
-  takes the detector's current, so it is not a two-terminal path that the side run can solve.
-  Its residual lies below the 0.01 pA floor, so the search does not weigh it. This stays open
-  for the issue that mends the regulator.
+- At ss_cold VF's DC-path current near the point where the search stood was a few
+  femtoamperes, as XIN's was. The filter is gone since the repair of the regulator, because its
+  pseudo-resistor also rectified the swing (doc/attempts/steady_root.md).
 - The admittance at 522 Hz misjudges nodes inside loops. The replica servo's RD and PD looked 17
   cycles slow at tt but lose a 5 mV preset within the settling cycles, so the sort decides.
 
