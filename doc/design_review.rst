@@ -509,7 +509,8 @@ end, with R before the review's number.
      - medium
      - Fixed. op, zin and power-up run with KLU, as the steady deck already did: 10 s for the same
        point, with BP within 2 mV of the sparse solver's.
-     - ``benches/op.sp``, ``benches/zin.sp``, ``benches/powerup.sp`` in ``signoff run``
+     - ``benches/zin.sp`` and ``benches/powerup.sp`` in ``signoff run``; ``benches/op.sp`` through
+       ``signoff sim`` outside CI
    * - 65
      - Found while the balance servo was made one stage. An nfet_01v8_lvt of 2/20 um carries 22 %
        more at 1.1 V of Vds than at 0.3 V, so an output mirror on lvt loads held XOUT 9 mV off
@@ -518,7 +519,16 @@ end, with R before the review's number.
      - The loads are nfet_01v8 of 2/20 um, and the mirror that feeds the pFET diode has a cascode
        gated by the tail. The mirror onto BP has none, so BP's own level moves the trip point:
        XOUT sits 1.2, -2.7 and 4.7 mV off VCORE/2 at zero amplitude at tt, ss_cold and ff_hot.
-     - ``benches/op.sp`` (trip_error_mv) in ``signoff run``
+     - ``benches/op.sp`` (trip_error_mv), run by ``signoff sim signoff/xo32k.toml op --schematic``
+       outside CI
+   * - 66
+     - Found in the ``.ci/run`` of bd33e85. The gm bench prints no figure at ff_hot. It holds VCORE
+       and BN at VDD and bisects BP's source up to VDD18 to bring XOUT to VDD/2, and with MP at
+       900 um that range no longer reaches. It read 1.069 there with MP at 300 um.
+     - medium
+     - None in this change. The gm bench at the root (the next issue on the boost) holds the root's
+       own VCORE and bulk levels instead.
+     - ``benches/gm.sp`` at ff_hot in ``signoff run``; ``xo32k:spec:gm_boost`` pending
 
 Third and fourth reviews
 ------------------------
@@ -540,7 +550,8 @@ Third and fourth reviews
        it saturates at a rail without winding up. MP is 900 um. At zero amplitude BP sits at
        0.765, 0.080 and 1.809 V at tt, ss_cold and ff_hot. Whether it keeps 100 mV of range at the
        steady point is not known while the search has no root (doc/attempts/steady_root.md).
-     - ``benches/op.sp`` (bp, trip_error_mv); ``benches/steady.py`` at every corner
+     - ``benches/op.sp`` (bp, trip_error_mv) through ``signoff sim``; ``benches/steady.py`` at every
+       corner in ``signoff run``
    * - R37
      - No width of MP gives the n-well the span that the skewed corners need.
      - high

@@ -38,7 +38,7 @@ is listed in `signoff/pending`, which is not a sign-off.
 | Folder | Contents |
 |---|---|
 | `dromo/` | `tech` (layers and rules), `geometry`, `primitives` (transistor, tap ring, inverter, pseudo-resistor), `tiles` (transistors in their wells and rings), `matched` (pair and mirror), `guard` (guard rings), `chain` (series chains of long devices), `mim`, `cells` (the primitives as cells), `blocks` (layouts), `schematics` and `netlist` (the SPICE writer), `regulator` (the regulator's schematic), `regulator_layout` and `channel` (its layout and the router of its channel), `top` (the xo_top schematic), `rules` (the layout rules check), `design` (sizes), `sizing` (negative resistance, loads, Gm,eq), `corners` and `spice` (model headers and ngspice runs), `ngspice` (one ngspice process through its shared library), `steady`, `search`, `newton`, `periodic`, `dcpath` and `side` (the steady search and its side run of Rf), `kept` (its kept starts), `build` |
-| `study/` | the sizing study's scripts: `python -m study.devices` and `python -m study.tables` write `doc/data/` and `doc/study_tables.md`; `python -m study.bias` and `python -m study.header` print the tables of `doc/regulator.md`; `python -m study.extracted` times a steady evaluation with the extracted cells |
+| `study/` | the sizing study's scripts: `python -m study.devices` and `python -m study.tables` write `doc/data/` and `doc/study_tables.md`; `python -m study.bias` and `python -m study.header` print the tables of `doc/regulator.md`; `python -m study.extracted` times a steady evaluation with the extracted cells; `python -m study.consumers CORNER` splits the current at a kept start by consumer and rail |
 | `benches/` | benches run by `signoff`: the decks `gm`, `zin` and `powerup` and the command benches `steady.py` and `line.py` feed rows, and `op` prints the operating point (`signoff sim signoff/xo32k.toml op --schematic`) |
 | `signoff/` | `xo32k.toml`, the locked limits and the open items in `pending` |
 | `tests/` | pytest; `cases/` holds inputs that we wrote, `faults/` the planted patches |

@@ -1,6 +1,6 @@
 # CI time
 
-We timed `.ci/run` on a clean clone of commit bb3b05c with an empty HOME and no standard
+We timed `.ci/run` on a clean clone of commit bd33e85 with an empty HOME and no standard
 input, pinned to two cores with `taskset -c 0,1` to stand for a 2-core CI machine. The machine
 has 8 cores, other jobs ran on the other six, and the clone had no `.venv`, so the run includes
 creating it and installing gdstk, klayout, pytest and numpy from PyPI.
@@ -8,47 +8,40 @@ creating it and installing gdstk, klayout, pytest and numpy from PyPI.
 | Step | Wall time, 2 cores |
 |---|---|
 | Tool checks | under 1 s |
-| `make test` (venv, install, 537 tests) | 5 min 7 s |
-| `make build` (twelve GDS files, fourteen schematics) | 2 s |
-| `make rules` (twelve GDS files) | 1 s |
-| `signoff run signoff/xo32k.toml` | 17 min 28 s |
-| Total | 22 min 38 s |
+| `make test` (venv, install, 545 tests) | 6 min 57 s |
+| `make build` (twelve GDS files, fourteen schematics) | 1 s |
+| `make rules` (twelve GDS files) | 2 s |
+| `signoff run signoff/xo32k.toml` | 23 min 7 s |
+| Total | 30 min 7 s |
 
-Within the sign-off run, signoff reported lock 1 s, drc 32 s, pex 42 s, lvs 43 s, spec 1003 s
+Within the sign-off run, signoff reported lock 0 s, drc 49 s, pex 59 s, lvs 59 s, spec 1342 s
 and faults 44 s (three planted faults, each rebuilt in a copy). These overlap, so they add up
-to more than the run. The same run on f4191e5, one commit earlier, took 19 min 23 s with spec
-at 832 s, because its tt search stopped after 22 evaluations. The third review measured 34.7
-minutes on 59bd11b, pinned the same way.
+to more than the run. The run of bb3b05c, on the first regulator, took 22 min 38 s with spec at
+1003 s, and the third review measured 34.7 minutes on 59bd11b, pinned the same way.
 
 ## Benches
 
 Each bench's cost is the span from its run folder's command file to the last file written in
-it, in the pinned run of bb3b05c. The benches ran two at a time on the two cores, so each is
+it, in the pinned run of bd33e85. The benches ran two at a time on the two cores, so each is
 about the time on one core.
 
 | Bench | tt | ss_cold | ff_hot | Runs in CI |
 |---|---|---|---|---|
-| gm (xo_core) | 4 s | 4 s | 4 s | one a corner |
-| zin (xo_top schematic) | 12 s | 6 s | 26 s | one a corner, and the 0.15 V stretch (7, 27 and 3 s) |
-| zin, 40 mismatch samples at tt | 313 s in all | | | |
-| powerup (xo_top schematic) | 2 s | not run | 225 s | tt and ff_hot |
-| steady (xo_top schematic) | 336 s | 90 s | 137 s | one a corner |
-| line (xo_top schematic) | 360 s | 112 s | 304 s | one a corner |
+| gm (xo_core) | 5 s | 6 s | 6 s | one a corner |
+| zin (xo_top schematic) | 25 s | 14 s | 23 s | one a corner, and the 0.15 V stretch |
+| zin, 40 mismatch samples at tt | 169 s in all | | | |
+| powerup (xo_top schematic) | 1 s | not run | 147 s | tt and ff_hot |
+| steady (xo_top schematic) | 418 s | 446 s | 381 s | one a corner |
+| line (xo_top schematic) | 396 s | 138 s | 295 s | one a corner |
 | op (xo_top schematic) | not run, since no row uses it | | | |
 
-A steady run spends about 30 s on the admittance of every net before its first evaluation. An
-evaluation is 22 cycles at tt and ff_hot and 28 at ss_cold. Searches without a root cost the
-most: the tt searches run to their limit of 24 evaluations, while at ss_cold the bracket stops
-them after 2, and the line bench stops at its first supply. At ff_hot, where Im is the only
-unknown, the steady search from its kept start reached its root in 3 runs, the sine start among
-them, and the figures' tolerance and the fresh Jacobian took 4 more. The bench's count of 10
-includes the three quarter-cycle runs that set up the sine starts, and the line bench's 26 the
-same for both supplies. On 7242450, before the kept starts, the steady bench took 474, 661 and 384 s and the
-line bench 466, 640 and 561 s. The power-up bench was 471 s at tt and 155 s at ff_hot with its
-40-cycle transient at both.
+No steady search has a root on this commit, so each runs to its limit of 24 evaluations, and
+each line bench stops after its search at 0.25 V finds none. The zin decks now run their
+operating point with KLU (design review, case 64). The steady searches cost about 1.3 times
+those of bb3b05c because none of them stops early.
 
 The envelope run (`benches/envelope.py`, outside CI) took 83 evaluations and about 20 minutes at
-ff_hot on the tree of f4191e5, on one core beside other runs.
+ff_hot on the tree of f4191e5, on one core beside other runs, on the first regulator.
 
 ## Extracted evaluation
 
@@ -74,17 +67,17 @@ between its cells yet, so the whole extracted xo_top will cost more than this.
 
 ## Budget
 
-The plan's budget against the pinned run of bb3b05c.
+The plan's budget against the pinned run of bd33e85.
 
 | CI step | Plan | Now |
 |---|---|---|
-| Install and unit tests | 5 min | 5 min 7 s |
+| Install and unit tests | 5 min | 6 min 57 s |
 | Build GDS and SPICE | 1 min | under 1 min |
 | drc, lvs, pex | 10 min | under 1 min each, side by side |
-| spec | 25 min | 16 min 43 s |
+| spec | 25 min | 22 min 22 s |
 | faults (3 planted so far) | 15 min | 44 s |
-| Total | 56 min | 22 min 38 s |
+| Total | 56 min | 30 min 7 s |
 
 The spec step does not yet hold gm at the root, the crystal bench, ripple or two of the faults,
-and tt and ss_cold have no root, so the searches that will find one there cost evaluations that
-today's do not.
+and no corner has a root, so every search runs to its limit and the line bench stops at its
+first supply.

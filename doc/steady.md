@@ -107,45 +107,37 @@ slower than one over the evaluation window.
 
 ## Results on the schematic
 
-From the `.ci/run` of bb3b05c on a clean clone pinned to two cores, each corner's search started
-from its kept start. The inverter's gain at 522 Hz is 8.9 at tt, 7.0 at ss_cold and 8.5 at
-ff_hot, so XIN's step is 0.34, 0.43 and 0.35 mV.
+The regulator was repaired on adfe166 (doc/regulator.md): MP at 900 um, the balance servo one
+stage onto BP, the detector referred to VH and integrating on DA, and BN throttled with the
+header. The search has no root on that circuit at any corner. These are the outcomes of
+`python -m dromo.kept NAME --fresh` on adfe166, which wrote the kept starts that CI starts from.
 
-| Corner | Outcome | Unknowns | Evaluations | Time |
+| Corner | Outcome | Unknowns | Runs | Last state |
 |---|---|---|---|---|
-| tt | no root within 24 evaluations | Im, XIN, VF, VH | 24 | 336 s |
-| ss_cold | no root: Rnet stays positive from 7.6 to 153 nA | Im, XIN, BN, VF, VH | 2 | 90 s |
-| ff_hot | root | Im | 10 | 137 s |
+| tt | no step along Newton's direction lowers the residuals | Im, XIN, BP, DA | 24 | Im 174 nA, 171 mV, Rnet -2.41 Rm, DA 1.79 V |
+| ss_cold | no root within 24 evaluations | Im, XIN, FB, DA, VH | 40 | Im 530 nA, 212 mV, Rnet -0.10 Rm |
+| ff_hot | no root within 24 evaluations | Im, BP, DA | 39 | Im 172 nA, 198 mV, Rnet -3.81 Rm, DA 1.59 V |
 
-The time is each run's own, with two runs sharing the two cores.
+At tt and ff_hot the search stands below the detector's threshold, where DA is at its rail and
+the throttle has not begun, and its Newton steps do not carry it over within the limit. At tt
+BP's residual is -568 pA against a noise of 0.07 pA, so BP itself is far from rest. At ss_cold
+the side run puts XIN's rest 340 mV below its mean, far outside a linear step, as it did before
+the repair. The four attempts that led here, with their figures, are in
+doc/attempts/steady_root.md. In the `.ci/run` of bd33e85, pinned to two cores, the steady bench started each corner from its
+kept start and ran its 24 evaluations without a root. tt ended at Im 214 nA with 190.2 mV of swing
+and Rnet -1.76 Rm, DA at 1.76 V and BP at 290 mV. ss_cold ended at 996 nA, 293.6 mV and +0.43 Rm,
+so Rnet changed sign between 530 and 996 nA, but with VCTRL at 31 mV the header was not throttled
+there and the swing had passed the row. XOUT's mean sat at 91 mV against VH's 142 mV, which keeps
+the detector from tripping. ff_hot ended at 167 nA, 194.9 mV and -3.88 Rm.
 
-At the ff_hot root the swing at XOUT is 144.0 mV and the current 112.1 nA, 97.5 nA from VDD and
-14.7 nA from VDD18. The frequency is 22.25 ppm low, VCORE 0.116 V and VCTRL 0.619 V, with Im of
-262.3 nA. Rnet's absolute error from a sine start is 0.0004 Rm, and the root found again from a
-sine start moves the swing by 0.0001 mV, the current by 0.006 nA and the frequency by 0.002
-ppm. The one slow mode is the envelope's, at -5.32 per second, so loop_damping is 1. The line
-bench, started from the same kept start, finds 21.03 ppm low at 0.25 V and 24.04 ppm low at
-0.5 V (swing 141.4 and 149.2 mV), so line_ppm_v is 12.01 with a tolerance of 0.79. Run by hand
-on the tree of e6cca9c from the kept start written before, the same bench gave 11.77, inside
-that tolerance, and the search of 7242450 gave 11.8.
+The balance servo's range cannot be judged at a root, since there is none. At the kept states
+(the first point that each search stood on) BP sits at 447 mV at tt and 1648 mV at ff_hot,
+inside its range, and at 7.8 mV at ss_cold, where XIN's mean of 191 mV against XOUT's 40 mV pulls
+XOUT far below VH (122 mV) and the servo saturates at VSS. So at ss_cold the unsolved XIN, not
+the servo's width, is what holds BP at its rail.
 
-At tt the search stops at its limit. The residuals left are Rnet +0.11 Rm (noise 0.046,
-absolute error 0.017), XIN's offset +10.0 mV (noise 0.4 mV), VF's current +0.30 pA (noise 0.02)
-and VH's -3.3 pA (noise 0.07). The noise there is about a hundred times that at the kept start,
-because BP sits at VSS and the balance servo's BLB winds (review case 54), so the runs are not
-steady from cycle to cycle. The last run had Im of 216 nA, a swing of 118 mV, VCORE 92 mV and
-XIN's mean 46 mV against XOUT's 64 mV. Before Newton compared a trial and its start over one scale
-(bb3b05c), the same search stopped at its 22nd evaluation on no step lowering the residuals,
-because the point it stood on was the noisier one (`.ci/run` of f4191e5). The line bench at 0.25 V
-stops the same way.
-
-At ss_cold the bracket stops the search. At the kept start XIN's mean is 181 mV against XOUT's
-26 mV, with BP at VSS, and the side run puts XIN's rest 529 mV lower, far below the linear step's
-reach. At that state Rnet is +0.13 Rm at 153 nA and +1.14 Rm at 7.6 nA, so the core has no
-negative resistance there. The slow state, not the amplitude, is out of balance, and the search
-stops without moving XIN. A search from the zero-amplitude point (`python -m dromo.kept ss_cold
---fresh`) instead ran its 24 evaluations to Im of 1.2 to 1.6 uA, where Rnet stays near +1.02 Rm.
-Both wait on the balance servo's range, which the next issue mends.
+The root that ff_hot had on the first regulator (144.0 mV, 112.1 nA,
+loop_damping 1, line 12.01 ppm/V in the `.ci/run` of bb3b05c) is not a root of this circuit.
 
 ## Envelope run
 
@@ -203,8 +195,8 @@ of 13.9 per second, and the run's first steps grow ln Im by 0.30 in 21.5 ms, whi
 
 - The gm bench still reads the boost at the start-up point. Running it at the root needs a root
   at every corner first.
-- The search's own tests hold the side run, the columns and the convergence on stand-ins. At tt
-  and ss_cold the circuit has no root yet, so the side run is not yet held against a root there.
-- The envelope run has been made at ff_hot only, and the 40-sample mismatch run of the search is
-  not built.
+- The search's own tests hold the side run, the columns and the convergence on stand-ins. The
+  circuit has no root at any corner, so the side run is not yet held against a root.
+- The envelope run has been made at ff_hot only, on the first regulator. It is the next attempt's
+  way to a start near the balance. The 40-sample mismatch run of the search is not built.
 - xo_top is a schematic, so nothing here is after extraction.
