@@ -41,9 +41,9 @@ end, with R before the review's number.
      - The regulator's filter settles in seconds, so a steady bench that waits for it reads an
        unthrottled core.
      - high
-     - A Newton search on the slow state. The filter node VF is an unknown at tt and ss_cold, where
-       it keeps a 5 mV preset over a whole evaluation. At ff_hot it settles within 16 cycles
-       (doc/steady.md).
+     - A Newton search on the slow state. The filter node VF was an unknown at tt and ss_cold. Since
+       the regulator's repair the filter is gone and the detector's output DA, which integrates on
+       16 MIM units, is the loop's slow node and an unknown at every corner (doc/steady.md).
      - ``benches/steady.py`` in ``signoff run``; ``tests/test_steady_bench.py``
    * - 4
      - A 256-cycle crystal transient moves the envelope by under 2 %, so it cannot check the swing.
@@ -271,9 +271,9 @@ end, with R before the review's number.
        is 0.9 ms and a 4 pF filter built from it 0.3 ms, faster than the bulk pulls. The slow loops
        cannot stay a factor of 10 apart at ff_hot.
      - high
-     - None yet. The regulator's filter is an lvt pseudo-resistor into 16 MIM units (about 4 pF), so
-       at ff_hot its lag is the 0.3 ms that the study found. A resistor that stays above about 1e11
-       ohm at ff_hot is not chosen yet.
+     - The filter is gone since the regulator's repair (case 62). The loop's slow node is now DA,
+       integrating the detector's current on 16 MIM units, whose rate at ff_hot against the bulk
+       pulls has not been worked out.
      - ``python -m study.tables``, table Slow loops; the steady bench is not built yet
    * - 36
      - Found in the study. At ss_cold with BN at full forward bias the servo reaches VSS below
