@@ -12,12 +12,11 @@ each rail's whole current, which the consumers must add up to.
 import json
 import math
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-from dromo import corners, dcpath, kept, steady
+from dromo import corners, dcpath, kept, spice, steady
 
 ROOT = Path(__file__).resolve().parent.parent
 MEASURED = 6
@@ -74,9 +73,13 @@ def deck(header, netlist, start, settle, groups=GROUPS):
     extra = "".join(f" {rail.lower()}_{group}" for group, rail, _ in groups)
     conditions = " ".join(f"v({node})={value:.9g}" for node, value in sorted(start["end"].items()))
     begin, end = settle * period, cycles * period
-    measures = [f"meas tran i_{group} avg i(v_{group}) from={begin:.9g} to={end:.9g}" for group, _, _ in groups]
-    measures += [f"meas tran i_{rail} avg i({rail}) from={begin:.9g} to={end:.9g}" for rail in ("vdd", "vdd18")]
-    measures += [f"meas tran swing pp v(xout) from={end - period:.9g} to={end:.9g}"]
+    window = f"from={begin:.9g} to={end:.9g}"
+    measured = {f"i_{group}": f"avg i(v_{group}) {window}" for group, _, _ in groups}
+    measured.update(i_vdd=f"avg i(vdd) {window}", i_vdd18=f"avg i(vdd18) {window}",
+                    swing=f"pp v(xout) from={end - period:.9g} to={end:.9g}")
+    # meas prints its window after the value, so each figure is printed again on a line of its own
+    measures = [line for name, what in measured.items()
+                for line in (f"meas tran mean_{name} {what}", f"let {name} = mean_{name}")]
     return "\n".join([
         "xo32k current by consumer",
         header,
@@ -95,21 +98,15 @@ def deck(header, netlist, start, settle, groups=GROUPS):
         f"option reltol={steady.RELTOL_CORNER.get(start['corner'], steady.RELTOL):g}",
         f"tran {period / steady.STEPS:.9g} {end:.9g} 0 {period / steady.STEPS:.9g}",
         *measures,
+        "print " + " ".join(measured),
         ".endc",
         ".end",
     ]) + "\n"
 
 
 def parse(text, groups=GROUPS):
-    """Each measured figure by name; a missing consumer or rail fails."""
-    found = {}
-    for match in re.finditer(r"^(i_\w+|swing)\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE):
-        found[match.group(1)] = float(match.group(2))
-    names = [f"i_{group}" for group, _, _ in groups] + ["i_vdd", "i_vdd18", "swing"]
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SplitError(f"the run printed no {', '.join(missing)}")
-    return {name: found[name] for name in names}
+    """Each printed figure by name; a missing, repeated or garbled one fails."""
+    return spice.figures(text, [f"i_{group}" for group, _, _ in groups] + ["i_vdd", "i_vdd18", "swing"])
 
 
 def table(found, whole):
@@ -126,9 +123,7 @@ def table(found, whole):
 
 def simulate(text):
     with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "consumers.sp"
-        path.write_text(text)
-        return subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder).stdout
+        return spice.run(text, folder, "consumers.sp")
 
 
 def main(arguments):

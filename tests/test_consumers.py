@@ -54,10 +54,10 @@ def test_consumers_that_miss_the_rail_fail(vdd, vdd18, rail):
 
 def test_a_run_without_a_consumer_fails():
     text = "\n".join(line for line in measured().splitlines() if not line.startswith("i_detector"))
-    with pytest.raises(SplitError, match="i_detector"):
+    with pytest.raises(ValueError, match="i_detector"):
         consumers.parse(text)
 
 
 def test_garbled_output_fails():
-    with pytest.raises(SplitError):
-        consumers.parse("i_core = nan\nError: no such vector")
+    with pytest.raises(ValueError, match="i_core"):
+        consumers.parse(measured().replace("i_core = -1.000000e-09", "i_core = nan"))
