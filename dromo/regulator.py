@@ -3,6 +3,7 @@
 from . import design
 from .netlist import Subckt
 from .schematics import add_chain, add_mim, add_mos, mirror, pseudo_resistor
+from .tech import DEVICES as DEVICE
 
 
 def bias(sizes=None):
