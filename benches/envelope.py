@@ -1,12 +1,17 @@
 """xo32k envelope run: the slow state of xo_top integrated from Im of 1 nA to rest, outside CI.
 
-    .venv/bin/python benches/envelope.py CORNER FOLDER
+    .venv/bin/python benches/envelope.py CORNER FOLDER [--powerup] [--netlist PATH]
 
 Each backward-Euler step solves x1 = x0 + h f(x1) by Newton's method, with f the rates of the
 steady search (the envelope and the unknown nodes) and a finite-difference Jacobian at the start
-of the step. It prints settle_ms, overshoot_pct and min_swing_after_start_mvpp.
+of the step. It prints settle_ms, overshoot_pct and min_swing_after_start_mvpp. The slow nodes
+start at the zero-amplitude point or, with --powerup, where a transient from VDD18's ramp
+leaves every net once the XIN preset switch has opened; startup_ms then adds that transient's
+time to the time to 90 % of the final swing.
 """
 
+import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -14,7 +19,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from dromo import newton, search, steady  # noqa: E402
+from dromo import corners, newton, search, spice, steady  # noqa: E402
 
 START_IM = 1e-9
 NEED = 0.100          # V of swing counted as enough for the squarer, the swing row's least
@@ -22,6 +27,15 @@ STEP_LNIM = 0.3       # largest change of ln Im a step
 LONGEST = 0.1         # s, the longest step
 STEPS = 40            # steps at most
 SETTLED = 0.02        # within this of the final swing counts as settled
+REACHED = 0.9         # the fraction of the final swing that ends the start-up
+
+# POWER-UP
+# VDD is up from the start and VDD18 ramps as in the power-up bench; the run lasts until the
+# preset switch has opened and BP has followed, with no motional current.
+BEFORE, RAMP = 2 * steady.PERIOD, 8 * steady.PERIOD
+POWERUP_STOP = 60e-3
+POWERUP_STEP = 10e-6
+DRIFT_WINDOW = 2e-3   # s before the end over which each net's drift is reported
 
 
 def rates(finder, point, crystal, inverse_c):
@@ -33,11 +47,11 @@ def rates(finder, point, crystal, inverse_c):
 
 
 def integrate(finder, crystal, x, inverse_c, log=print):
-    """Backward Euler from x; returns (time in s, swing in V, Im in A) at every step."""
+    """Backward Euler from x; returns (time in s, swing in V, Im in A, Rnet over Rm) at every step."""
     time, history = 0.0, []
     point = finder.evaluate(x)
     finder.accept(point)
-    history.append((time, point.extra["figures"].swing, point.extra["im"]))
+    history.append((time, point.extra["figures"].swing, point.extra["im"], point.residual[0]))
     for _ in range(STEPS):
         slope = rates(finder, point, crystal, inverse_c)
         step = min(LONGEST, STEP_LNIM / max(abs(slope[0]), 1e-12))
@@ -58,7 +72,7 @@ def integrate(finder, crystal, x, inverse_c, log=print):
         finder.accept(point)
         time += step
         swing = point.extra["figures"].swing
-        history.append((time, swing, point.extra["im"]))
+        history.append((time, swing, point.extra["im"], point.residual[0]))
         if log:
             log(f"t {time * 1e3:.1f} ms, step {step * 1e3:.2f} ms, Im {point.extra['im'] * 1e9:.4g} nA, "
                 f"swing {swing * 1e3:.1f} mV, Rnet/Rm {point.residual[0]:+.4f}")
@@ -67,28 +81,110 @@ def integrate(finder, crystal, x, inverse_c, log=print):
     return history
 
 
+def series(history):
+    """Times and swings of a history; fewer than two steps, a swing that is not a positive number
+    or times that do not rise fail."""
+    if len(history) < 2:
+        raise ValueError("an envelope needs two steps at least")
+    time = numpy.array([entry[0] for entry in history], dtype=float)
+    swing = numpy.array([entry[1] for entry in history], dtype=float)
+    if not numpy.all(numpy.isfinite(swing) & (swing > 0)) or numpy.any(numpy.diff(time) <= 0):
+        raise ValueError("an envelope's swings must be positive numbers and its times rising")
+    return time, swing
+
+
 def figures(history):
-    """settle_ms, overshoot_pct and min_swing_after_start_mvpp of an envelope's history."""
-    time = numpy.array([entry[0] for entry in history])
-    swing = numpy.array([entry[1] for entry in history])
+    """settle_ms, overshoot_pct and min_swing_after_start_mvpp (None where the swing never reached
+    NEED) of an envelope's history."""
+    time, swing = series(history)
     final = swing[-1]
     outside = numpy.nonzero(numpy.abs(swing - final) > SETTLED * final)[0]
     settle = time[outside[-1] + 1] if len(outside) and outside[-1] + 1 < len(time) else time[0]
     overshoot = max(0.0, (swing.max() - final) / final * 100)
     reached = numpy.nonzero(swing >= NEED)[0]
-    least = swing[reached[0]:].min() if len(reached) else float("nan")
-    return settle * 1e3, overshoot, least * 1e3
+    least = swing[reached[0]:].min() * 1e3 if len(reached) else None
+    return settle * 1e3, overshoot, least
+
+
+def reached(history, fraction=REACHED):
+    """The time at which the swing first reaches fraction of its final value, interpolated
+    linearly between the two steps around it."""
+    time, swing = series(history)
+    target = fraction * swing[-1]
+    above = numpy.nonzero(swing >= target)[0]
+    first = above[0]
+    if first == 0:
+        return time[0]
+    before, after = swing[first - 1], swing[first]
+    return time[first - 1] + (target - before) / (after - before) * (time[first] - time[first - 1])
+
+
+def powerup_deck(header, netlist, held, stop=POWERUP_STOP):
+    """A transient from VDD18's ramp with the crystal at rest, printing every held net at the end
+    and DRIFT_WINDOW before it, and the times at which PG rises and the preset switch opens."""
+    lines = [
+        "xo32k power-up to the preset switch's opening",
+        f".include {header}",
+        f".include {netlist}",
+        ".option klu",
+        "vdd vdd 0 {vdd}",
+        f"vdd18 vdd18 0 pwl(0 0 {BEFORE:.9g} 0 {BEFORE + RAMP:.9g} {{vdd18}})",
+        "x1 xin xout vdd vdd18 0 xo_top",
+        "c0 xin xout {xtal_c0}",
+        "cpin_in xin 0 {xtal_cpin}",
+        "cpin_out xout 0 {xtal_cpin}",
+        ".control",
+        f"tran {POWERUP_STEP:.9g} {stop:.9g} uic",
+        "meas tran t_pg when v(x1.pg)=0.9 rise=1",
+        "meas tran t_open when v(x1.pgs)=0.9 fall=1",
+    ]
+    for index, node in enumerate(held):
+        lines.append(f"meas tran end_{index} find v({node}) at={stop:.9g}")
+        lines.append(f"meas tran early_{index} find v({node}) at={stop - DRIFT_WINDOW:.9g}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def powerup(corner, netlist, held, folder):
+    """Each held net's level where the power-up leaves it, its drift over DRIFT_WINDOW, and the
+    times of PG and of the switch's opening."""
+    header = Path(folder) / "powerup_header.spice"
+    header.write_text(corners.header(corner))
+    output = spice.run(powerup_deck(header.resolve(), Path(netlist).resolve(), held), folder, "powerup.sp")
+    names = ["t_pg", "t_open"] + [f"{kind}_{index}" for index in range(len(held)) for kind in ("end", "early")]
+    found = spice.figures(output, names)
+    levels = {node: found[f"end_{index}"] for index, node in enumerate(held)}
+    drift = {node: found[f"end_{index}"] - found[f"early_{index}"] for index, node in enumerate(held)}
+    return levels, drift, found["t_pg"], found["t_open"]
 
 
 def main():
-    corner, folder = sys.argv[1], Path(sys.argv[2]).resolve()
-    netlist = Path(__file__).resolve().parent.parent / "build" / "spice" / "xo_top.spice"
+    parser = argparse.ArgumentParser(description="xo32k envelope run, outside CI")
+    parser.add_argument("corner")
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--powerup", action="store_true", help="start where the power-up leaves the slow nodes")
+    parser.add_argument("--netlist", type=Path,
+                        default=Path(__file__).resolve().parent.parent / "build" / "spice" / "xo_top.spice")
+    options = parser.parse_args()
+    corner, folder, from_powerup = options.corner, options.folder.resolve(), options.powerup
+    netlist = options.netlist.resolve()
     bench = steady.Bench.at_corner(corner, netlist, folder)
     crystal = bench.crystal
     plan = search.start(bench)
     finder = search.Search(bench, plan)
     x = finder.sort(finder.warm_up(im=START_IM))
     print(f"unknowns: Im {' '.join(plan.slow)}")
+    opened = 0.0
+    if from_powerup:
+        levels, drift, t_pg, opened = powerup(corner, netlist, bench.held, folder / "powerup")
+        print(f"power-up: PG at {t_pg * 1e3:.3g} ms, switch open at {opened * 1e3:.3g} ms")
+        for node in bench.held:
+            if node in plan.slow or node in ("xin", "xout", "x1.vcore", "x1.vctrl", "x1.bp", "x1.bn", "x1.vh"):
+                print(f"power-up {node}: {levels[node] * 1e3:.2f} mV, zero-amplitude point "
+                      f"{plan.levels[node] * 1e3:.2f} mV, drift {drift[node] * 1e6:+.1f} uV over the last "
+                      f"{DRIFT_WINDOW * 1e3:.3g} ms")
+        finder.base = search.State(dict(levels), dict(levels))
+        x = numpy.array([math.log(START_IM * 1e9)] + [levels[node] * 1e3 for node in plan.slow])
     base = finder.evaluate(x)
     finder.accept(base)
     matrix, _ = newton.jacobian(finder.evaluate, base, finder.arrays(search.STEP), least=0.0)
@@ -96,9 +192,20 @@ def main():
     inverse_c = search.inverse_capacitance(finder, base, matrix)
     history = integrate(finder, crystal, x, inverse_c)
     settle, overshoot, least = figures(history)
+    growth = -crystal.rm / (2 * crystal.lm) * base.residual[0]
+    print(f"growth_per_s = {growth:.4g}")
+    print(f"at_rest = {int(abs(history[-1][3]) < 0.01)}")
+    print(f"final_swing_mvpp = {history[-1][1] * 1e3:.4g}")
     print(f"settle_ms = {settle:.4g}")
     print(f"overshoot_pct = {overshoot:.4g}")
-    print(f"min_swing_after_start_mvpp = {least:.4g}")
+    if least is None:
+        print(f"no min_swing_after_start_mvpp: the swing never reached {NEED * 1e3:.0f} mV")
+    else:
+        print(f"min_swing_after_start_mvpp = {least:.4g}")
+    print(f"reach_ms = {reached(history) * 1e3:.4g}")
+    if from_powerup:
+        print(f"open_ms = {opened * 1e3:.4g}")
+        print(f"startup_ms = {(opened + reached(history)) * 1e3:.4g}")
     print(f"evaluations = {bench.runs}")
 
 

@@ -61,6 +61,13 @@ GOOD = {
     "charge": {"device": "pfet_01v8_lvt", "width": 0.42, "length": 20.0, "fingers": 1},
     "delay": {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 8},
 }
+# The XIN preset's delay repeats the power-good's at half its current and twice its capacitor:
+# an eighth of a bias unit from two quarter-unit devices in series charges 16 MIM units.
+PRESET = {
+    "charge": GOOD["charge"],
+    "delay": {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 16},
+    "hold": {"device": "pfet_01v8", "width": 0.42, "length": 4.0, "fingers": 1},   # DA to VDD18 until then
+}
 DETECTOR = {
     "sense": {"device": "nfet_01v8_lvt", "width": 10.0, "length": 1.0, "fingers": 1},
     "mirror": {"device": "pfet_01v8_lvt", "width": 0.42, "length": 20.0},
@@ -78,12 +85,12 @@ DETECTOR = {
 BN_PULL = {"device": "pfet_01v8_lvt", "width": 0.42, "length": 20.0, "fingers": 4}
 BN_SENSE = {"device": "nfet_01v8_lvt", "width": 5.0, "length": 1.0, "fingers": 1}
 BN_SINK = {"device": "nfet_01v8_lvt", "width": 0.42, "length": 4.0, "fingers": 1}
-REGULATOR_PORTS = ("VDD", "VDD18", "VSS", "VCORE", "XOUT", "BN", "VCTRL", "VH", "NB", "PB", "PG")
+REGULATOR_PORTS = ("VDD", "VDD18", "VSS", "VCORE", "XOUT", "BN", "VCTRL", "VH", "NB", "PB", "PG", "PGS")
 
 
 def regulator():
     return {"bias": bias(), "header": HEADER, "replica": REPLICA, "units": REFERENCE_UNITS, "servo": SERVO,
-            "switch": SWITCH, "good": GOOD, "detector": DETECTOR,
+            "switch": SWITCH, "good": GOOD, "preset": PRESET, "detector": DETECTOR,
             "bn_pull": BN_PULL, "bn_sense": BN_SENSE, "bn_sink": BN_SINK}
 
 
@@ -98,9 +105,13 @@ BALANCE = {
     "load": {"device": "nfet_01v8", "width": 2.0, "length": 20.0, "fingers": 4},
     "tail_units": 1,   # units of BIAS_P
     "up": {"device": "pfet_01v8_lvt", "width": 0.42, "length": 20.0, "fingers": 2},
-    # VCORE/2 from two equal diodes; 160 um2 each keeps the trip point's 3-sigma error near 3 mV at tt
-    "half": {"device": "pfet_01v8_lvt", "width": 2.0, "length": 20.0, "fingers": 4},
+    # VCORE/2 from two equal diodes; 160 um2 each keeps the trip point's 3-sigma error near 3 mV at tt,
+    # and W/L of 1.6 a finger settles VH in milliseconds at ss_cold, where 2/20 took 70 ms
+    "half": {"device": "pfet_01v8_lvt", "width": 8.0, "length": 5.0, "fingers": 4},
 }
+# XIN PRESET
+# The switch ties XIN to XOUT until the preset's delay after PG has run out.
+PRESET_SWITCH = {"device": "nfet_01v8", "width": 0.42, "length": 1.0, "fingers": 1}
 CIN = {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 15}
 COUT = {"device": "cap_mim_m3_1", "width": 11.0, "length": 11.0, "units": 39}
 TOP_PORTS = ("XIN", "XOUT", "VDD", "VDD18", "VSS")

@@ -74,6 +74,21 @@ def xo_regulator(sizes=None):
     add_mos(subckt, "MGP3", good["p"], "PG", "PGN", "VDD18", "VDD18")
     add_mos(subckt, "MSW", sizes["switch"], "VDD", "PG", "VSW", "VSS")
 
+    # XIN PRESET
+    # PGS closes the XIN preset switch in xo_top from VDD18's ramp until a second delay after PG,
+    # and MGDH holds DA at VDD18 as long, so the detector cannot throttle the header while VH and
+    # BP are still rising.
+    preset = sizes["preset"]
+    add_mos(subckt, "MGIN", good["n"], "PGI", "PG", "VSS", "VSS")
+    add_mos(subckt, "MGIP", good["p"], "PGI", "PG", "VDD18", "VDD18")
+    add_mos(subckt, "MGEA", preset["charge"], "PGC", "PB", "VDD18", "VDD18")
+    add_mos(subckt, "MGEB", preset["charge"], "PGE", "PB", "PGC", "VDD18")
+    add_mos(subckt, "MGER", good["n"], "PGE", "PGI", "VSS", "VSS")
+    add_mim(subckt, "CGE", preset["delay"], "PGE", "VSS")
+    add_mos(subckt, "MGSN", good["n"], "PGS", "PGE", "VSS", "VSS")
+    add_mos(subckt, "MGSP", good["p"], "PGS", "PGE", "VDD18", "VDD18")
+    add_mos(subckt, "MGDH", preset["hold"], "DA", "PGE", "VDD18", "VDD18")
+
     # BN PULL
     # A quarter of the replica's current is mirrored onto BN from VDD18 against a tenth of a bias
     # unit, so BN falls to VSS once the header is throttled. The replica sits behind the switch,

@@ -3,11 +3,15 @@
 import gdstk
 
 from . import cells, chain, design, matched
-from .channel import Channel
-from .geometry import rect
-from .mim import mim_array
-from .primitives import _via_strip, inverter, place, pseudo_resistor
-from .tech import LAYERS, snap
+from .blocks import PLATE_CLEAR
+from .channel import PAD, Channel
+from .geometry import rect, via_stack
+from .mim import TRUNK, mim_array
+from .primitives import (
+    BUS, Device, _bbox, _fingers, _gate_to_met2, _grow, _ring, _to_origin, _via_strip, check_device, check_size,
+    inverter, place, pseudo_resistor,
+)
+from .tech import LAYERS, RULES, snap
 from .tiles import nmos_tile, pmos_tile
 
 NAME = "xo_regulator"
@@ -15,12 +19,13 @@ NAME = "xo_regulator"
 # PLACEMENT
 TILE_GAP = 1.5      # between tiles, and from a band to the channel
 CAP_GAP = 2.5       # beside a MIM array, room for its exit riser
+PLATE_GAP = snap(2 * (PLATE_CLEAR + PAD) + TRUNK + RULES["m4.2"] + 0.05)   # between two arrays, room for both exits
 CD_INSET = 4.0      # CD's plate below the chain's edge at the channel
 
 # CHANNEL
 # Nets from the lower band take the low tracks, so that few risers cross the channel.
-NETS = ("VSS", "BRS", "BRG", "VH", "XOUT", "RD", "BN", "BND", "VSW", "VDD", "VCORE", "PG", "PGB", "PGD", "PGN", "BY", "NB",
-        "VCTRL", "PD", "PB", "RS", "DA", "DB", "VDD18")
+NETS = ("VSS", "BRS", "BRG", "VH", "XOUT", "RD", "BN", "BND", "VSW", "VDD", "VCORE", "PG", "PGB", "PGD", "PGN", "PGI",
+        "PGS", "PGE", "BY", "NB", "VCTRL", "PD", "PB", "RS", "DA", "DB", "VDD18")
 
 
 # TILES
@@ -33,6 +38,13 @@ def _pfet(name, size, rows=1):
                      device=size["device"])
 
 
+def _inverter(name, size):
+    """An inverter of the power-good's standard devices, size["n"] and size["p"]."""
+    n, p = size["n"], size["p"]
+    return inverter(name, n=(n["width"], n["length"], n["fingers"]), p=(p["width"], p["length"], p["fingers"]),
+                    devices=(n["device"], p["device"]))
+
+
 def _halves(name, size, nets):
     """A two-unit-a-side mirror split over two rows, reference left in one and right in the other."""
     units = size["fingers"] // 4
@@ -41,6 +53,29 @@ def _halves(name, size, nets):
     return {f"{name}_{index}": (matched.mirror(f"{name}_{index}", size["device"], size["width"], size["length"],
                                                units, 1, pattern), nets)
             for index, pattern in enumerate(("RO" * units, "OR" * units))}
+
+
+def _series(name, size):
+    """Two pFETs in series on one diffusion, their gates joined on G and their inner node left unwired.
+
+    S and D are met2 pads below the diffusion at its two ends, and the n-tap ring is the bulk B.
+    """
+    lvt = check_device(size["device"], "p")
+    check_size(size["width"], size["length"])
+    cell = gdstk.Cell(name)
+    body = _fingers(cell, "p", snap(size["width"]), snap(size["length"]), 2, lvt)
+    source, _, drain = body["regions"]
+    pad_y = snap(-RULES["poly.8"] - 0.3 - BUS)
+    pins = {}
+    for pin, centre in (("S", source), ("D", drain)):
+        rect(cell, "met1", centre - 0.13, pad_y, centre + 0.13, body["li_y0"] + 0.06)
+        pads = via_stack(cell, centre - 0.075, pad_y + 0.085, centre + 0.075, pad_y + BUS - 0.085, "met1", "met2")
+        pins[pin] = ("met2",) + pads["met2"]
+    pins["G"] = _gate_to_met2(cell, body["gate_pad"])
+    outer, sides = _ring(cell, "n", *_grow(_bbox(cell), RULES["difftap.3"]))
+    rect(cell, "nwell", *_grow(outer, RULES["difftap.10"]))
+    pins["B"] = ("met1",) + sides[0]
+    return _to_origin(Device(cell, pins))
 
 
 def _cap(name, size, rows, columns, top):
@@ -84,12 +119,18 @@ def parts(sizes):
     tiles["mgc"] = (_pfet("mgc", good["charge"]), {"D": "PGD", "G": "PB"})
     tiles["mgr"] = (_nfet("mgr", good["n"]), {"D": "PGD", "G": "PGB"})
     tiles["cg"] = (_cap("cg", good["delay"], 2, 4, "PGD"), {})
-    for index, (source, sink) in enumerate((("BY", "PGB"), ("PGD", "PGN"), ("PGN", "PG"))):
-        n, p = good["n"], good["p"]
-        gate = inverter(f"mg{index + 1}", n=(n["width"], n["length"], n["fingers"]),
-                        p=(p["width"], p["length"], p["fingers"]), devices=(n["device"], p["device"]))
-        tiles[f"mg{index + 1}"] = (gate, {"IN": source, "OUT": sink, "VCORE": "VDD18", "VSS": "VSS"})
+    for key, source, sink in (("mg1", "BY", "PGB"), ("mg2", "PGD", "PGN"), ("mg3", "PGN", "PG")):
+        tiles[key] = (_inverter(key, good), {"IN": source, "OUT": sink, "VCORE": "VDD18", "VSS": "VSS"})
     tiles["msw"] = (_nfet("msw", sizes["switch"]), {"S": "VSW", "D": "VDD", "G": "PG", "B": "VSS"})
+
+    # XIN PRESET
+    preset = sizes["preset"]
+    for key, source, sink in (("mgi", "PG", "PGI"), ("mgs", "PGE", "PGS")):
+        tiles[key] = (_inverter(key, good), {"IN": source, "OUT": sink, "VCORE": "VDD18", "VSS": "VSS"})
+    tiles["mge"] = (_series("mge", preset["charge"]), {"D": "PGE", "G": "PB"})
+    tiles["mger"] = (_nfet("mger", good["n"]), {"D": "PGE", "G": "PGI"})
+    tiles["cge"] = (_cap("cge", preset["delay"], 2, 8, "PGE"), {})
+    tiles["mgdh"] = (_pfet("mgdh", preset["hold"]), {"D": "DA", "G": "PGE"})
 
     # BN PULL
     tiles["mns"] = (_nfet("mns", sizes["bn_sense"]), {"D": "BND", "G": "RD"})
@@ -121,24 +162,28 @@ def parts(sizes):
 
 # the single-row tiles whose source is their bulk, tied to their ring in place of a riser
 TIED = {"bmsl": "VDD18", "bmss": "VSS", "bmsk": "VDD18", "bmsp": "VDD18", "mda": "VSS", "mdb": "VSS",
-        "mdc": "VDD18", "mdd": "VDD18", "mgc": "VDD18", "mgr": "VSS", "mns": "VSS", "mnk": "VSS"}
+        "mdc": "VDD18", "mdd": "VDD18", "mgc": "VDD18", "mgr": "VSS", "mns": "VSS", "mnk": "VSS",
+        "mge": "VDD18", "mger": "VSS", "mgdh": "VDD18"}
 
 # neighbours whose ring sides are level and joined on met1 across the gap; the second needs no riser
 BRIDGES = ((("mh", "B"), ("mhr", "B")), (("bmp_1", "B"), ("bmsk", "B")), (("bmsk", "B"), ("bmsp", "B")),
            (("mg1", "VSS"), ("mg2", "VSS")), (("mg1", "VCORE"), ("mg2", "VCORE")), (("mg2", "VSS"), ("mg3", "VSS")),
-           (("mg2", "VCORE"), ("mg3", "VCORE")), (("mg3", "VSS"), ("msw", "B")))
+           (("mg2", "VCORE"), ("mg3", "VCORE")), (("mg3", "VSS"), ("msw", "B")), (("mgi", "VSS"), ("mgs", "VSS")),
+           (("mgi", "VCORE"), ("mgs", "VCORE")))
 BRIDGED = {second for _, second in BRIDGES}
 
 # FLOORPLAN
 # Shelves from the channel outwards. The lower band is flipped, so every tile's bulk ring side
-# faces the channel. MIM arrays take the outermost shelf, since no riser may cross a plate.
-LOWER = [["bmn"], ["bmn2", "mrd", "mns", "mnk"], ["mda", "mdb", "mh", "mhr", "mgc", "mgr"],
-         ["mg1", "mg2", "mg3", "msw", "bcsy"]]
-# Small tiles alternate between the two ends of the mirror rows, to spread their risers. BMSS
-# sits at the right end, because at the left its VSS jog pushes MDD's DB riser past the cell's edge.
-UPPER = [["mdc", "mrc", "bmsl"], ["bmf", "bmp_0"], ["bmp_1", "bmsk", "bmsp"], ["mpd_0", "bmss"], ["mpd_1"],
-         ["mnp_0"], ["mnp_1"], ["mdd", "cg"]]
-EXITS = {"bcsy": -1, "cg": 1, "cd": 1}   # side of the array where its top plate leaves
+# faces the channel. MIM arrays take the outermost shelf, since no riser may cross a plate. The
+# one exception is the XIN preset's shelf, in the room that the chain leaves below BCSY, whose
+# risers pass beside its plate.
+LOWER = [["mrc", "bmn"], ["bmn2", "mrd", "mns", "mnk"], ["mda", "mdb", "mh", "mhr", "mgc"],
+         ["mgr", "mg1", "mg2", "mg3", "msw", "bcsy"], ["mgi", "mgs", "mge", "mger"]]
+# Small tiles fill the ends of the mirror rows, and MDD shares the inner shelf with MDC.
+UPPER = [["mdc", "mdd"], ["bmf", "bmp_0", "bmss"], ["bmp_1", "bmsk", "bmsp"], ["mpd_0", "bmsl"], ["mpd_1", "mgdh"],
+         ["mnp_0"], ["mnp_1"], ["cge", "cg"]]
+# CGE and CG share the upper band's outer shelf, and both top plates leave into the gap between them.
+EXITS = {"bcsy": -1, "cg": -1, "cd": 1, "cge": 1}   # side of the array where its top plate leaves
 
 
 # SHELVES
@@ -148,7 +193,9 @@ def _shelf(cell, tiles, keys, x, edge, below, placed):
     for index, key in enumerate(keys):
         device = tiles[key][0]
         x0, y0, x1, y1 = device.bbox
-        if index and (key in EXITS or keys[index - 1] in EXITS):
+        if index and key in EXITS and keys[index - 1] in EXITS:
+            x = snap(x + PLATE_GAP - TILE_GAP)
+        elif index and (key in EXITS or keys[index - 1] in EXITS):
             x = snap(x + CAP_GAP - TILE_GAP)
         dy = edge + y0 if below else edge - y0
         placed[key] = (place(cell, device, x - x0, dy, flip=below), (x, x + x1 - x0))

@@ -103,14 +103,17 @@ def find(netlist, cell, start="XIN", stop="XOUT"):
         for name, model, pins, parameters in table:
             if net not in (pin.upper() for pin in pins) or any(name == own[0] for own in chosen):
                 continue
-            channel = [pin for pin, *_ in dcpath.dc_pins(name, model, pins)]
-            if net not in (pin.upper() for pin in channel):
+            found = [(pin, role) for pin, _, role, _ in dcpath.dc_pins(name, model, pins)]
+            if net not in (pin.upper() for pin, _ in found):
                 continue
             chosen.append((name, model, tuple(pins), tuple(parameters)))
-            for pin in channel:
+            for pin, role in found:
                 upper = pin.upper()
                 reached |= upper == stop.upper()
                 if upper in seen:
+                    continue
+                # A bulk on a rail is a junction's leak, which the copy carries to the same rail.
+                if upper in dcpath.SUPPLIES and role == "b":
                     continue
                 if upper in dcpath.SUPPLIES:
                     raise ValueError(f"{start}'s DC path reaches {pin} through {name}, so it is no pseudo-resistor")

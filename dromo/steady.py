@@ -28,7 +28,7 @@ PROBE = FREQUENCY / (2 * math.pi * SETTLE_MOST / SETTLE_TIMES)   # Hz, where eac
 FAST = ["xout"]           # a node whose mean the core sets within a cycle; never an unknown
 # The bias and the power-good run from VDD18 and see nothing of the oscillation, so they stay at
 # their operating point and are never unknowns.
-STATIC = re.compile(r"^x1\.(rb|rpg|nb$|pb$|pg$)")
+STATIC = re.compile(r"^x1\.(rb|rpg|pg|nb$|pb$)")
 LIMIT = 24                 # evaluations a search
 IM_LEAST = 0.02e-9         # below this the envelope has died: no root
 IM_MOST = 5e-6

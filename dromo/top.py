@@ -45,6 +45,8 @@ def xo_top():
                                                "VSS": "VSS", "BP": "BP", "BN": "BN"})
     subckt.merge(regulator.xo_regulator(), "R", {port: port for port in design.REGULATOR_PORTS})
     balance_servo(subckt)
+    # The regulator's PGS holds XIN at the trip point through power-up instead of waiting on Rf.
+    add_mos(subckt, "MXS", design.PRESET_SWITCH, "XIN", "PGS", "XOUT", "VSS")
     add_mim(subckt, "CIN", design.CIN, "XIN", "VSS")
     add_mim(subckt, "COUT", design.COUT, "XOUT", "VSS")
     return subckt

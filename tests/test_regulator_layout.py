@@ -40,7 +40,24 @@ def test_standard_threshold_gates_carry_no_lvtn(cell):
     standard = gdstk.boolean(gates, lvt, "not")
     expected = [instance for instance in regulator.xo_regulator().instances
                 if instance.device in ("nfet_01v8", "pfet_01v8")]
-    assert len(standard) == len(expected) == 12
+    assert len(standard) == len(expected) == 18
+
+
+def test_mim_units_match_the_schematic(cell):
+    for side in (5.0, 11.0):
+        units = [polygon for polygon in shapes(cell, "capm") if abs(polygon.area() - side * side) < 1e-6]
+        expected = [instance for instance in regulator.xo_regulator().instances
+                    if instance.device == "cap_mim_m3_1" and instance.params == {"w": side, "l": side}]
+        assert len(units) == len(expected) > 0
+
+
+def test_preset_charge_is_two_gates_on_one_diffusion():
+    size = design.PRESET["charge"]
+    tile = regulator_layout._series("mge", size)
+    gates = gdstk.boolean(shapes(tile.cell, "poly"), shapes(tile.cell, "diff"), "and")
+    assert len(shapes(tile.cell, "diff")) == 1
+    assert [round(gate.area(), 6) for gate in gates] == [size["width"] * size["length"]] * 2
+    assert set(tile.pins) == {"S", "D", "G", "B"}
 
 
 def test_tiles_draw_lvtn_by_device():

@@ -56,6 +56,16 @@ def test_no_path_or_a_dead_end_fails():
         side.find(bare, "xo_top")
 
 
+def test_a_switch_with_its_bulk_on_a_rail_is_part_of_the_path():
+    # the XIN preset switch: its channel joins XIN to XOUT and its junctions leak to VSS
+    switched = PAIR.replace(".ends", "XXS XIN PGS XOUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1\n.ends")
+    found = side.find(switched, "xo_top")
+    assert sorted(device[0] for device in found.devices) == ["XCRF_0", "XCRF_1", "XXS"]
+    assert found.driven == ("XOUT", "PGS")
+    assert "xside0xs side0_xin side_pgs side_xout 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1" in found.deck()
+    assert ("@m.xside0xs.msky130_fd_pr__nfet_01v8", "d", 1) in found.probes()[0][0]
+
+
 def test_a_gate_elsewhere_is_followed():
     gated = PAIR.replace("XCRF_1 XOUT CRFMID CRFMID", "XCRF_1 XOUT VG CRFMID")
     found = side.find(gated, "xo_top")

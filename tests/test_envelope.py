@@ -1,0 +1,63 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SPEC = importlib.util.spec_from_file_location("envelope", Path(__file__).resolve().parent.parent / "benches" / "envelope.py")
+envelope = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(envelope)
+
+
+def history(times, swings):
+    return [(time, swing, 1e-9, 0.0) for time, swing in zip(times, swings)]
+
+
+# TIME TO 90 %
+def test_reached_by_hand():
+    # 90 % of 100 mV is 90 mV, a quarter of the way from 80 to 120 mV
+    assert envelope.reached(history([0, 0.1, 0.2, 0.3], [0.01, 0.08, 0.12, 0.10])) == pytest.approx(0.125)
+
+
+def test_reached_at_the_first_step():
+    assert envelope.reached(history([0.5, 0.6], [0.095, 0.1])) == 0.5
+
+
+@pytest.mark.parametrize("times, swings", [
+    ([0.0], [0.1]),
+    ([0.0, 0.1], [0.05, float("nan")]),
+    ([0.0, 0.1], [0.05, 0.0]),
+    ([0.0, 0.0], [0.05, 0.1]),
+])
+def test_a_garbled_envelope_fails(times, swings):
+    with pytest.raises(ValueError):
+        envelope.reached(history(times, swings))
+    with pytest.raises(ValueError):
+        envelope.figures(history(times, swings))
+
+
+# SETTLING, OVERSHOOT AND THE LEAST SWING
+def test_figures_by_hand():
+    settle, overshoot, least = envelope.figures(history([0, 0.1, 0.2, 0.3, 0.4], [0.01, 0.05, 0.12, 0.11, 0.10]))
+    assert settle == pytest.approx(400)
+    assert overshoot == pytest.approx(20)
+    assert least == pytest.approx(100)
+
+
+@pytest.mark.parametrize("late, settle", [(0.1021, 400), (0.1019, 300)])
+def test_the_settling_band_is_two_percent(late, settle):
+    found, _, _ = envelope.figures(history([0, 0.1, 0.2, 0.3, 0.4], [0.01, 0.05, 0.09, late, 0.10]))
+    assert found == pytest.approx(settle)
+
+
+@pytest.mark.parametrize("swings, least", [
+    ([0.01, 0.105, 0.101, 0.13, 0.12], 101),
+    ([0.01, 0.13, 0.12, 0.101, 0.105], 101),
+])
+def test_the_least_swing_after_start_in_either_order(swings, least):
+    assert envelope.figures(history([0, 0.1, 0.2, 0.3, 0.4], swings))[2] == pytest.approx(least)
+
+
+def test_the_least_swing_counts_from_the_first_step_past_the_need():
+    # 99.9 mV before the swing first passes 100 mV does not count; 100.0 mV does
+    assert envelope.figures(history([0, 0.1, 0.2, 0.3], [0.0999, 0.100, 0.15, 0.14]))[2] == pytest.approx(100)
+    assert envelope.figures(history([0, 0.1, 0.2], [0.05, 0.0999, 0.099]))[2] is None
