@@ -148,6 +148,7 @@ def powerup_deck(header, netlist, held, stop=POWERUP_STOP):
 def powerup(corner, netlist, held, folder):
     """Each held net's level where the power-up leaves it, its drift over DRIFT_WINDOW, and the
     times of PG and of the switch's opening."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
     header = Path(folder) / "powerup_header.spice"
     header.write_text(corners.header(corner))
     output = spice.run(powerup_deck(header.resolve(), Path(netlist).resolve(), held), folder, "powerup.sp")

@@ -61,3 +61,13 @@ def test_the_least_swing_counts_from_the_first_step_past_the_need():
     # 99.9 mV before the swing first passes 100 mV does not count; 100.0 mV does
     assert envelope.figures(history([0, 0.1, 0.2, 0.3], [0.0999, 0.100, 0.15, 0.14]))[2] == pytest.approx(100)
     assert envelope.figures(history([0, 0.1, 0.2], [0.05, 0.0999, 0.099]))[2] is None
+
+
+# POWER-UP DECK
+def test_the_powerup_deck_reads_every_held_net_at_its_end():
+    deck = envelope.powerup_deck("header.spice", "xo_top.spice", ["xin", "x1.bp"], stop=0.06)
+    assert "meas tran end_1 find v(x1.bp) at=0.06" in deck
+    assert "meas tran early_1 find v(x1.bp) at=0.058" in deck
+    assert "meas tran t_open when v(x1.pgs)=0.9 fall=1" in deck
+    # VDD18 ramps from 0 after two cycles and reaches its value eight cycles later
+    assert "vdd18 vdd18 0 pwl(0 0 6.10351562e-05 0 0.000305175781 {vdd18})" in deck
