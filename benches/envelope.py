@@ -25,7 +25,11 @@ START_IM = 1e-9
 NEED = 0.100          # V of swing counted as enough for the squarer, the swing row's least
 STEP_LNIM = 0.3       # largest change of ln Im a step
 LONGEST = 0.1         # s, the longest step
-STEPS = 40            # steps at most
+STEPS = 100           # steps at most
+NODE_STEP = 20.0      # mV, the largest change of a node a step
+ITERATIONS = 4        # chord iterations a step
+FRESH = 5             # steps between Jacobians
+HALVINGS = 3
 SETTLED = 0.02        # within this of the final swing counts as settled
 REACHED = 0.9         # the fraction of the final swing that ends the start-up
 
@@ -46,39 +50,74 @@ def rates(finder, point, crystal, inverse_c):
     return numpy.concatenate([[envelope], nodes])
 
 
+def jacobian_rates(finder, point, crystal, inverse_c):
+    """The Jacobian of the rates at point, from a finite-difference Jacobian of the residuals."""
+    matrix, _ = newton.jacobian(finder.evaluate, point, finder.arrays(search.STEP), least=0.0)
+    matrix = finder.currents(point, matrix)
+    envelope = -crystal.rm / (2 * crystal.lm) * matrix[:1]
+    if len(point.x) == 1:
+        return envelope
+    return numpy.vstack([envelope, inverse_c @ (matrix[1:] * 1e-12) * 1e3])
+
+
+def implicit_step(finder, point, step, jacobian, rate):
+    """One backward-Euler step of step seconds from point by chord iterations on jacobian, or None
+    where they do not meet the search's tolerance within ITERATIONS evaluations. Each update is
+    scaled down to the search's largest step of any unknown."""
+    largest = numpy.array(finder.arrays(search.LARGEST))
+    tolerance = numpy.array(finder.arrays(search.TOLERANCE))
+    guess = point.x + step * rate(point)
+    for _ in range(ITERATIONS):
+        trial = finder.evaluate(guess)
+        error = guess - point.x - step * rate(trial)
+        if numpy.all(numpy.abs(error) < tolerance):
+            return trial
+        update = numpy.linalg.solve(numpy.eye(len(guess)) - step * jacobian, error)
+        update *= min(1.0, float(numpy.min(largest / numpy.maximum(numpy.abs(update), 1e-300))))
+        guess = guess - update
+    return None
+
+
 def integrate(finder, crystal, x, inverse_c, log=print):
-    """Backward Euler from x; returns (time in s, swing in V, Im in A, Rnet over Rm) at every step."""
+    """Backward Euler from x. Returns (time in s, swing in V, Im in A, Rnet over Rm) at every step,
+    and the reason where the run stopped before rest or before its steps ran out. A step is at
+    most LONGEST and changes ln Im by at most STEP_LNIM and a node by at most NODE_STEP (XIN that
+    over the inverter's gain) at the rates where it starts. The Jacobian is taken again every
+    FRESH steps, or when a step fails; a step that still fails is halved, HALVINGS times at most."""
+    def rate(point):
+        return rates(finder, point, crystal, inverse_c)
+
+    limits = numpy.array([STEP_LNIM] + [NODE_STEP / finder.plan.scale(node) for node in finder.plan.slow])
     time, history = 0.0, []
     point = finder.evaluate(x)
     finder.accept(point)
     history.append((time, point.extra["figures"].swing, point.extra["im"], point.residual[0]))
+    jacobian, age = None, FRESH
     for _ in range(STEPS):
-        slope = rates(finder, point, crystal, inverse_c)
-        step = min(LONGEST, STEP_LNIM / max(abs(slope[0]), 1e-12))
-        matrix, _ = newton.jacobian(finder.evaluate, point, finder.arrays(search.STEP), least=0.0)
-        matrix = finder.currents(point, matrix)
-        scale = numpy.ones(len(x))
-        scale[0] = -crystal.rm / (2 * crystal.lm)
-        jacobian = numpy.vstack([scale[0] * matrix[0], inverse_c @ (matrix[1:] * 1e-12) * 1e3]) \
-            if len(x) > 1 else scale[0] * matrix[:1]
-        guess = point.x + step * slope
-        for _ in range(3):
-            trial = finder.evaluate(guess)
-            error = guess - point.x - step * rates(finder, trial, crystal, inverse_c)
-            if numpy.all(numpy.abs(error) < numpy.array(finder.arrays(search.TOLERANCE))):
+        slope = rate(point)
+        step = min(LONGEST, float(numpy.min(limits / numpy.maximum(numpy.abs(slope), 1e-12))))
+        trial = None
+        for halving in range(HALVINGS + 1):
+            if jacobian is None or age >= FRESH or halving:
+                jacobian, age = jacobian_rates(finder, point, crystal, inverse_c), 0
+            trial = implicit_step(finder, point, step, jacobian, rate)
+            if trial is not None:
                 break
-            guess = guess - numpy.linalg.solve(numpy.eye(len(x)) - step * jacobian, error)
-        point = trial
+            step /= 2
+        if trial is None:
+            return history, f"no step of {step * 2e3:.3g} ms or longer converged at {time * 1e3:.1f} ms"
+        point, age = trial, age + 1
         finder.accept(point)
         time += step
         swing = point.extra["figures"].swing
         history.append((time, swing, point.extra["im"], point.residual[0]))
         if log:
+            nodes = ", ".join(f"{node} {value:.1f} mV" for node, value in zip(finder.plan.slow, point.x[1:]))
             log(f"t {time * 1e3:.1f} ms, step {step * 1e3:.2f} ms, Im {point.extra['im'] * 1e9:.4g} nA, "
-                f"swing {swing * 1e3:.1f} mV, Rnet/Rm {point.residual[0]:+.4f}")
+                f"swing {swing * 1e3:.1f} mV, Rnet/Rm {point.residual[0]:+.4f}; {nodes}")
         if abs(point.residual[0]) < 0.01 and step >= LONGEST:
             break
-    return history
+    return history, None
 
 
 def series(history):
@@ -106,17 +145,23 @@ def figures(history):
     return settle * 1e3, overshoot, least
 
 
-def reached(history, fraction=REACHED):
-    """The time at which the swing first reaches fraction of its final value, interpolated
-    linearly between the two steps around it."""
+def crossing(history, target):
+    """The time at which the swing first reaches target, interpolated linearly between the two
+    steps around it, or None where it never does."""
     time, swing = series(history)
-    target = fraction * swing[-1]
     above = numpy.nonzero(swing >= target)[0]
+    if not len(above):
+        return None
     first = above[0]
     if first == 0:
         return time[0]
     before, after = swing[first - 1], swing[first]
     return time[first - 1] + (target - before) / (after - before) * (time[first] - time[first - 1])
+
+
+def reached(history, fraction=REACHED):
+    """The time at which the swing first reaches fraction of its final value."""
+    return crossing(history, fraction * series(history)[1][-1])
 
 
 def powerup_deck(header, netlist, held, stop=POWERUP_STOP):
@@ -191,22 +236,34 @@ def main():
     matrix, _ = newton.jacobian(finder.evaluate, base, finder.arrays(search.STEP), least=0.0)
     matrix = finder.currents(base, matrix)
     inverse_c = search.inverse_capacitance(finder, base, matrix)
-    history = integrate(finder, crystal, x, inverse_c)
-    settle, overshoot, least = figures(history)
+    history, stopped = integrate(finder, crystal, x, inverse_c)
     growth = -crystal.rm / (2 * crystal.lm) * base.residual[0]
+    rested = stopped is None and abs(history[-1][3]) < 0.01
     print(f"growth_per_s = {growth:.4g}")
-    print(f"at_rest = {int(abs(history[-1][3]) < 0.01)}")
+    print(f"at_rest = {int(rested)}")
+    print(f"final_time_ms = {history[-1][0] * 1e3:.4g}")
     print(f"final_swing_mvpp = {history[-1][1] * 1e3:.4g}")
-    print(f"settle_ms = {settle:.4g}")
-    print(f"overshoot_pct = {overshoot:.4g}")
-    if least is None:
-        print(f"no min_swing_after_start_mvpp: the swing never reached {NEED * 1e3:.0f} mV")
+    need = crossing(history, NEED)
+    if need is None:
+        print(f"no need_ms: the swing never reached {NEED * 1e3:.0f} mV")
     else:
-        print(f"min_swing_after_start_mvpp = {least:.4g}")
-    print(f"reach_ms = {reached(history) * 1e3:.4g}")
+        print(f"need_ms = {need * 1e3:.4g}")
+    if not rested:
+        print(f"no settle_ms, overshoot_pct, min_swing_after_start_mvpp, reach_ms or startup_ms: "
+              f"{stopped or 'the run used its steps before Rnet came within 0.01 Rm of zero'}")
+    else:
+        settle, overshoot, least = figures(history)
+        print(f"settle_ms = {settle:.4g}")
+        print(f"overshoot_pct = {overshoot:.4g}")
+        if least is None:
+            print(f"no min_swing_after_start_mvpp: the swing never reached {NEED * 1e3:.0f} mV")
+        else:
+            print(f"min_swing_after_start_mvpp = {least:.4g}")
+        print(f"reach_ms = {reached(history) * 1e3:.4g}")
+        if from_powerup:
+            print(f"startup_ms = {(opened + reached(history)) * 1e3:.4g}")
     if from_powerup:
         print(f"open_ms = {opened * 1e3:.4g}")
-        print(f"startup_ms = {(opened + reached(history)) * 1e3:.4g}")
     print(f"evaluations = {bench.runs}")
 
 

@@ -71,3 +71,9 @@ def test_the_powerup_deck_reads_every_held_net_at_its_end():
     assert "meas tran t_open when v(x1.pgs)=0.9 fall=1" in deck
     # VDD18 ramps from 0 after two cycles and reaches its value eight cycles later
     assert "vdd18 vdd18 0 pwl(0 0 6.10351562e-05 0 0.000305175781 {vdd18})" in deck
+
+
+def test_the_crossing_of_the_need_by_hand():
+    # 100 mV lies a third of the way from 70 to 160 mV
+    assert envelope.crossing(history([0, 0.1, 0.2, 0.3], [0.02, 0.07, 0.16, 0.14]), 0.1) == pytest.approx(0.4 / 3)
+    assert envelope.crossing(history([0, 0.1], [0.02, 0.0999]), 0.1) is None
