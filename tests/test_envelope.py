@@ -1,7 +1,12 @@
 import importlib.util
+import math
+from types import SimpleNamespace
 from pathlib import Path
 
+import numpy
 import pytest
+
+from dromo import newton
 
 SPEC = importlib.util.spec_from_file_location("envelope", Path(__file__).resolve().parent.parent / "benches" / "envelope.py")
 envelope = importlib.util.module_from_spec(SPEC)
@@ -77,3 +82,47 @@ def test_the_crossing_of_the_need_by_hand():
     # 100 mV lies a third of the way from 70 to 160 mV
     assert envelope.crossing(history([0, 0.1, 0.2, 0.3], [0.02, 0.07, 0.16, 0.14]), 0.1) == pytest.approx(0.4 / 3)
     assert envelope.crossing(history([0, 0.1], [0.02, 0.0999]), 0.1) is None
+
+
+# INTEGRATION ON A STAND-IN
+class Swing:
+    def __init__(self, swing):
+        self.swing = swing
+
+
+class Relaxing:
+    """A stand-in search whose Rnet over Rm is K (ln Im - ln REST), with a swing of 1 mV a nA, so
+    ln Im relaxes to ln REST at the rate K Rm / (2 Lm)."""
+    K, REST = 0.5, 100.0
+
+    def __init__(self):
+        self.plan = SimpleNamespace(slow=[], scale=lambda node: 1.0)
+        self.runs = 0
+
+    def arrays(self, kind):
+        return [kind["im"]]
+
+    def evaluate(self, x):
+        self.runs += 1
+        rnet = self.K * (x[0] - math.log(self.REST))
+        im = math.exp(x[0]) * 1e-9
+        return newton.Point(numpy.array(x, dtype=float), numpy.array([rnet]), numpy.array([1e-9]),
+                            {"figures": Swing(im * 1e6), "im": im})
+
+    def accept(self, point):
+        return point
+
+    def currents(self, point, jacobian=None):
+        return numpy.array(point.residual if jacobian is None else jacobian, dtype=float)
+
+
+def test_the_envelope_relaxes_as_the_hand_calculation_says():
+    crystal = SimpleNamespace(rm=35e3, lm=7867.0)
+    rate = Relaxing.K * crystal.rm / (2 * crystal.lm)
+    history, stopped = envelope.integrate(Relaxing(), crystal, numpy.array([0.0]), numpy.zeros((0, 0)), log=None)
+    assert stopped is None
+    # the run stops once Rnet is within 0.01 Rm of zero, so ln Im within 0.02 of ln 100
+    assert history[-1][1] == pytest.approx(0.1, rel=0.025)
+    # ln Im = ln 100 (1 - exp(-rate t)); 90 % of the final swing is ln Im = ln 100 + ln 0.9
+    hand = math.log(math.log(100) / -math.log(0.9)) / rate
+    assert envelope.reached(history) == pytest.approx(hand, rel=0.1)
