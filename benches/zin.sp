@@ -2,8 +2,8 @@ xo32k zin bench, the impedance that the motional branch sees at the start-up poi
 
 * ngspice builds with OpenMP run BSIM4 on two threads unless told otherwise. KLU, because the
 * default sparse solver spent 50 s factoring the ss_cold operating point against 0.1 s for KLU.
-* itl1, because with the XIN preset switch Newton needs more than 100 iterations at ss_cold.
-.option num_threads=1 gmin=1e-18 klu itl1=1000
+* itl1, because with the XIN preset switch Newton needs over 1000 iterations in some ss_cold samples.
+.option num_threads=1 gmin=1e-18 klu itl1=10000
 .csparam rm={xtal_rm}
 .csparam cm={xtal_cm}
 * 2 pi 32768

@@ -102,9 +102,9 @@ def deck(header, netlist, held, slow_probes, side):
         f".include {header}",
         f".include {netlist}",
         # Sparse 1.3 finds a singular matrix in the ss_cold operating point with the holds in place.
-        # With the XIN preset switch Newton needs more than the default 100 iterations at ss_cold,
+        # With the XIN preset switch Newton needs more than 1000 iterations in some ss_cold samples,
         # and once gmin and source stepping fail, ngspice's transient fallback lands with PG low.
-        ".option num_threads=1 gmin=1e-18 klu itl1=1000",
+        ".option num_threads=1 gmin=1e-18 klu itl1=10000",
         "vdd vdd 0 dc {vdd}",
         "vdd18 vdd18 0 dc {vdd18}",
         "x1 xin xout vdd vdd18 0 xo_top",

@@ -84,7 +84,7 @@ def deck(header, netlist, start, settle, groups=GROUPS):
         "xo32k current by consumer",
         header,
         netlist,
-        ".option num_threads=1 gmin=1e-18 klu itl1=1000",
+        ".option num_threads=1 gmin=1e-18 klu itl1=10000",
         "vdd vdd 0 dc {vdd}",
         "vdd18 vdd18 0 dc {vdd18}",
         *sources,
