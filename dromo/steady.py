@@ -307,6 +307,9 @@ class Bench:
             values[f"vp{index}"] = 0.0 if state is None else state[node]
             values[f"iinj{index}"] = (injections or {}).get(node, 0.0)
         self.alter(**values)
+        # Every plot stays in memory until destroyed, about 40 MB a run, and the vectors read from
+        # the last one are copies.
+        self.session.command("destroy all")
         self.session.command(f"tran {PERIOD / STEPS:.9g} {stop:.9g} 0 {PERIOD / STEPS:.9g}")
         self.runs += 1
 
