@@ -14,6 +14,12 @@ LIBRARY_PATHS = ("/usr/local/lib/libngspice.so", "/usr/lib/x86_64-linux-gnu/libn
 ERROR_MARKS = ("error", "fatal", "singular matrix", "timestep too small", "cannot compute", "undefined")
 
 
+def errors(printed, allowed=()):
+    """The printed lines that carry an error mark, less those that carry an allowed one."""
+    return [line for line in printed if any(mark in line.lower() for mark in ERROR_MARKS)
+            and not any(mark in line.lower() for mark in allowed)]
+
+
 class SpiceError(RuntimeError):
     """ngspice reported an error, stopped, or lacks a vector that was asked for."""
 
@@ -78,14 +84,15 @@ class Session:
         self.exited = status
         return 0
 
-    def command(self, text):
-        """Run one ngspice command; an error line among what it prints fails the call."""
+    def command(self, text, allowed=()):
+        """Run one ngspice command; an error line among what it prints fails the call, unless it
+        carries one of the allowed marks."""
         start = len(self.lines)
         if self.exited is not None:
             raise SpiceError(f"ngspice has stopped (status {self.exited})")
         status = self.lib.ngSpice_Command(text.encode())
         printed = self.lines[start:]
-        bad = [line for line in printed if any(mark in line.lower() for mark in ERROR_MARKS)]
+        bad = errors(printed, allowed)
         if status != 0 or bad or self.exited is not None:
             raise SpiceError(f"{text!r} failed: " + " | ".join(bad or printed[-3:] or ["no output"]))
         return printed

@@ -213,6 +213,22 @@ def figures(vectors, im, crystal, cycles, settle, slow_probes, nodes, side=None,
 
 
 # SESSION
+SINGULAR = ("singular matrix",)
+
+
+def check_power_good(levels):
+    """Fail where the zero-amplitude point has PG low or the XIN preset closed, which is where
+    ngspice's transient fallback for a failed operating point lands. One of the two sits at
+    VDD18, so the higher of them stands for the rail."""
+    if "x1.pg" not in levels or "x1.pgs" not in levels:
+        return
+    pg, pgs = levels["x1.pg"], levels["x1.pgs"]
+    rail = max(pg, pgs)
+    if not (pg > rail / 2 > pgs):
+        raise ValueError(f"the zero-amplitude point has PG at {pg:.3g} V and PGS at {pgs:.3g} V, "
+                         "a power-up state and not the operating point")
+
+
 class Bench:
     """xo_top in one ngspice process, with a hold on every held node."""
 
@@ -262,16 +278,19 @@ class Bench:
         driving-point resistance, capacitance and time constant, and the inverter's gain from XIN
         to XOUT, all at the probing frequency."""
         self.alter(vimag=0.0, vhold=0.0)
-        self.session.command("op")
+        # With the XIN preset switch open, Newton meets a singular matrix at XIN on its way at
+        # ff_hot before gmin stepping completes; an op that fails still prints an error line.
+        self.session.command("op", allowed=SINGULAR)
         levels = {node: float(self.vector(f"v({node})")[0]) for node in self.held}
+        check_power_good(levels)
         self.session.command("alter iacross acmag=1")
-        self.session.command(f"ac lin 1 {FREQUENCY} {FREQUENCY}")
+        self.session.command(f"ac lin 1 {FREQUENCY} {FREQUENCY}", allowed=SINGULAR)
         self.session.command("alter iacross acmag=0")
         across = complex(self.session.complex_vector("xin")[0] - self.session.complex_vector("xout")[0])
         nodes, gain = {}, None
         for index, node in enumerate(self.held):
             self.session.command(f"alter iinj{index} acmag=1")
-            self.session.command(f"ac lin 3 {PROBE / 1.1:.6g} {PROBE * 1.1:.6g}")
+            self.session.command(f"ac lin 3 {PROBE / 1.1:.6g} {PROBE * 1.1:.6g}", allowed=SINGULAR)
             self.session.command(f"alter iinj{index} acmag=0")
             frequency = self.session.complex_vector("frequency").real
             nodes[node] = driving_point(frequency, self.session.complex_vector(node), PROBE)

@@ -49,3 +49,12 @@ def test_garbled_limits_fail(tmp_path):
         corners.load(broken)
     with pytest.raises(FileNotFoundError):
         corners.load(tmp_path / "none.toml")
+
+
+def test_an_allowed_mark_is_not_an_error():
+    from dromo import ngspice
+    printed = ["Warning: singular matrix:  check node xin", "Note: Dynamic gmin stepping completed"]
+    assert ngspice.errors(printed) == printed[:1]
+    assert ngspice.errors(printed, allowed=("singular matrix",)) == []
+    failed = printed + ["Error: The operating point could not be simulated successfully."]
+    assert ngspice.errors(failed, allowed=("singular matrix",)) == failed[2:]

@@ -116,3 +116,14 @@ def test_residual_does_not_depend_on_start_phase_or_tolerance(phases, label, nam
     reference, noise = phases["cosine"][name]
     value, own = phases[label][name]
     assert abs(value - reference) <= 3 * (noise + own), (value, reference)
+
+
+@pytest.mark.parametrize("pg, pgs, fails", [(1.8, 0.0, False), (0.0, 1.8, True), (1.8, 1.8, True),
+                                            (1.8, 0.89, False), (1.8, 0.91, True), (0.0, 0.0, True)])
+def test_a_power_up_state_is_no_operating_point(pg, pgs, fails):
+    levels = {"x1.pg": pg, "x1.pgs": pgs}
+    if fails:
+        with pytest.raises(ValueError, match="power-up state"):
+            steady.check_power_good(levels)
+    else:
+        steady.check_power_good(levels)
