@@ -28,7 +28,10 @@ LONGEST = 0.1         # s, the longest step
 STEPS = 100           # steps at most
 NODE_STEP = 20.0      # mV, the largest change of a node a step
 ITERATIONS = 6        # chord iterations a step
-RELATIVE = 0.05       # of an unknown's change over a step, the most error that a step may keep
+RELATIVE = 0.05       # of ln Im's change over a step, the most error that a step may keep
+# A node's residual moves with the state that its run starts from, so the chord iterations on BP
+# converge by about a third an iteration at tt; its step is solved to a fifth of its change.
+RELATIVE_NODE = 0.2
 FRESH = 5             # steps between Jacobians
 HALVINGS = 3
 SETTLED = 0.02        # within this of the final swing counts as settled
@@ -64,8 +67,8 @@ def jacobian_rates(finder, point, crystal, inverse_c):
 def implicit_step(finder, point, step, jacobian, rate):
     """One backward-Euler step of step seconds from point by chord iterations on jacobian, or None
     where they do not meet the tolerance within ITERATIONS evaluations. The tolerance of each
-    unknown is the search's or RELATIVE of its change over the step, whichever is larger, since
-    the step's own error is of that order. Each update is scaled down to the search's largest step
+    unknown is the search's or RELATIVE (RELATIVE_NODE for a node) of its change over the step,
+    whichever is larger, since the step's own error is of that order. Each update is scaled down to the search's largest step
     of any unknown."""
     largest = numpy.array(finder.arrays(search.LARGEST))
     least = numpy.array(finder.arrays(search.TOLERANCE))
@@ -73,7 +76,9 @@ def implicit_step(finder, point, step, jacobian, rate):
     for _ in range(ITERATIONS):
         trial = finder.evaluate(guess)
         error = guess - point.x - step * rate(trial)
-        tolerance = numpy.maximum(least, RELATIVE * numpy.abs(guess - point.x))
+        relative = numpy.full(len(guess), RELATIVE_NODE)
+        relative[0] = RELATIVE
+        tolerance = numpy.maximum(least, relative * numpy.abs(guess - point.x))
         if numpy.all(numpy.abs(error) < tolerance):
             return trial
         update = numpy.linalg.solve(numpy.eye(len(guess)) - step * jacobian, error)
