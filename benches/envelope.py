@@ -32,6 +32,9 @@ RELATIVE = 0.05       # of ln Im's change over a step, the most error that a ste
 # A node's residual moves with the state that its run starts from, so the chord iterations on BP
 # converge by about a third an iteration at tt; its step is solved to a fifth of its change.
 RELATIVE_NODE = 0.2
+# The search's 0.3 mV holds a root; a step of the start-up needs less, and BP's iterations at
+# tt stalled near 0.4 mV of error at every step length.
+NODE_TOLERANCE = {"im": 0.0, "node": 2.0}   # mV, XIN's over the inverter's gain
 FRESH = 5             # steps between Jacobians
 HALVINGS = 3
 SETTLED = 0.02        # within this of the final swing counts as settled
@@ -71,7 +74,8 @@ def implicit_step(finder, point, step, jacobian, rate):
     whichever is larger, since the step's own error is of that order. Each update is scaled down to the search's largest step
     of any unknown."""
     largest = numpy.array(finder.arrays(search.LARGEST))
-    least = numpy.array(finder.arrays(search.TOLERANCE))
+    own = [NODE_TOLERANCE["im"]] + [NODE_TOLERANCE["node"] / finder.plan.scale(node) for node in finder.plan.slow]
+    least = numpy.maximum(finder.arrays(search.TOLERANCE), own)
     guess = point.x + step * rate(point)
     for _ in range(ITERATIONS):
         trial = finder.evaluate(guess)
