@@ -77,15 +77,21 @@ def implicit_step(finder, point, step, jacobian, rate):
     own = [NODE_TOLERANCE["im"]] + [NODE_TOLERANCE["node"] / finder.plan.scale(node) for node in finder.plan.slow]
     least = numpy.maximum(finder.arrays(search.TOLERANCE), own)
     guess = point.x + step * rate(point)
+    damping, last = numpy.ones(len(guess)), None
     for _ in range(ITERATIONS):
         trial = finder.evaluate(guess)
         error = guess - point.x - step * rate(trial)
+        # An unknown whose error changes sign has been overshot, as BP was near its balance at
+        # ff_hot, so its later updates are halved.
+        if last is not None:
+            damping[numpy.sign(error) != numpy.sign(last)] *= 0.5
+        last = error
         relative = numpy.full(len(guess), RELATIVE_NODE)
         relative[0] = RELATIVE
         tolerance = numpy.maximum(least, relative * numpy.abs(guess - point.x))
         if numpy.all(numpy.abs(error) < tolerance):
             return trial
-        update = numpy.linalg.solve(numpy.eye(len(guess)) - step * jacobian, error)
+        update = damping * numpy.linalg.solve(numpy.eye(len(guess)) - step * jacobian, error)
         update *= min(1.0, float(numpy.min(largest / numpy.maximum(numpy.abs(update), 1e-300))))
         guess = guess - update
     return None
