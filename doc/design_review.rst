@@ -529,6 +529,46 @@ end, with R before the review's number.
      - None in this change. The gm bench at the root (the next issue on the boost) holds the root's
        own VCORE and bulk levels instead.
      - ``benches/gm.sp`` at ff_hot in ``signoff run``; ``xo32k:spec:gm_boost`` pending
+   * - 67
+     - Found in a power-up transient of 70eb993 at tt (``study/powerup_tran.sp``). After PG, XOUT
+       rose faster than VH, the detector tripped, and DA fell from 0.84 V to 47 mV. That throttled
+       the header, VCORE fell back from 77 mV to about 1 mV, and with VCORE low the detector's
+       reference side carried nothing, so DA stayed low. Only leakage into DA restarted the core,
+       about 25 ms later.
+     - high
+     - MGDH holds DA at VDD18 from VDD18's ramp until the XIN preset's delay after PG has run out,
+       so the header passes the start-up current while VH and BP rise.
+     - ``study/powerup_tran.sp`` at tt, ss_cold and ff_hot through ``signoff sim``, outside CI
+       (doc/startup.md)
+   * - 68
+     - Found in the same runs. Before PG, VDD18's ramp pumps VH through the servo pair's gate to
+       195 mV at ss_cold with VCORE at 13 mV, and with 2/20 um diodes VH then settled with a time
+       constant of about 70 ms, so the balance servo's reference lagged the core by hundreds of
+       milliseconds.
+     - medium
+     - VH's diodes are 8/5 um, four fingers each, the same area for the same matching and 16 times
+       the W/L. VH settles with about 16 ms at ss_cold. The divider now draws 0.26 nA at tt and
+       13.8 nA at ff_hot from VCORE, against 0.023 and 1.23 nA before.
+     - ``study/powerup_tran.sp`` at ss_cold; ``benches/op.sp``
+   * - 69
+     - Found in the same runs on a531754. The XIN preset opens 29 ms after PG at ss_cold, before VH
+       and BP have settled, and leaves XIN 4.5 mV above its zero-amplitude level with BP at
+       43 mV instead of 80 mV.
+     - medium
+     - None in this change. See doc/startup.md for what it costs the start-up.
+     - ``study/powerup_tran.sp`` and ``benches/envelope.py --powerup`` at ss_cold, outside CI;
+       ``miss:xin_preset_ss_cold`` in ``signoff/pending``
+   * - 70
+     - Found in the 40-sample zin run at ss_cold on a531754. With the XIN preset switch in place,
+       Newton needed more than its default 100 iterations for the operating point at ss_cold,
+       and once gmin and source stepping failed, ngspice's transient fallback landed with PG low
+       and the switch closed. 25 of 40 samples gave no value, and the steady bench's start took
+       about 15 minutes.
+     - high
+     - Every bench and the steady search run their operating point with itl1 at 1000. A plain
+       op at ss_cold then converges in 9.6 s with PG at VDD18.
+     - the zin bench at ss_cold with 40 samples (doc/startup.md); the steady bench at ss_cold in
+       ``signoff run``
 
 Third and fourth reviews
 ------------------------
@@ -555,9 +595,27 @@ Third and fourth reviews
    * - R37
      - No width of MP gives the n-well the span that the skewed corners need.
      - high
-     - The single-stage servo saturates without winding up, as the plan asks. Its span at sf and fs
-       was not run in this change.
-     - the crossings run, not built
+     - The single-stage servo saturates without winding up, as the plan asks. At zero amplitude BP
+       rails at sf_cold (9 mV, XOUT 41 mV under VCORE/2) and at fs_hot (1.96 V, XOUT 42 mV over),
+       and no steady search finds a root at any skewed corner, so swing, line and loop_damping
+       have no figure there; rneg_ratio is met at all four (7.6 to 9.8). A coarse trim of MP
+       reaches fs_hot with segments of 60, 210 and 600 um over a fixed 30 um, and cannot reach
+       sf_cold, which would need MP 18 to 52 times wider. Not built; each skewed corner is a
+       listed miss.
+     - ``signoff sim`` of op, zin, gm, powerup, steady and line on a copy of the configuration
+       with four scratch corners, on 70eb993 (doc/skewed_corners.md); ``miss:skew_*`` in
+       ``signoff/pending``
+   * - R36
+     - The start-up margin at ss_cold did not survive mismatch: a draw at seed 20261223 put 16 of
+       40 samples below rneg_ratio 5 (least 4.61), and our own draw 12 of 40 (case 46).
+     - medium
+     - The regulator's repair raised the ss_cold margin (the BN pull forward-biases MN to 0.38 V,
+       and the core takes 65 nA). On 1ef3318 every sample at ss_cold lies above 5 in both draws:
+       least 7.57 of 40 at the project's seed and 6.79 of 40 at seed 20261223, around a nominal
+       8.28. Adding devices reorders the draw, so the project's seed gives other samples than on
+       adfe166 (least 6.12 there). No miss is listed.
+     - ``signoff sim signoff/xo32k.toml zin --schematic --corner ss_cold``, with and without
+       ``--seed 20261223``, outside CI (doc/startup.md)
    * - R39
      - Counted on both rails the tt current row fails without the BN throttle, and the replica
        servo's fixed sink of four units costs VDD18 whatever the throttle.
@@ -608,3 +666,15 @@ Third and fourth reviews
        sign. The power-up bench is an operating point with VDD18 at 0, plus a 10-cycle ramp at
        the hot corner. One steady evaluation with xo_core and xo_regulator extracted was timed.
      - ``doc/ci_time.md``
+   * - R41
+     - The oscillator waits for Rf after power-up: XIN's DC level settles with about 13 minutes at
+       ss_cold, and the envelope bench hid it by starting XIN at its operating point.
+     - high
+     - A switch from XIN to XOUT, closed from VDD18's ramp until PGS falls a second delay after PG
+       (24 to 39 ms after VDD18 starts), presets XIN at the trip point. The same signal holds DA at
+       VDD18 so that the detector cannot throttle the header while VH and BP rise (our case 67),
+       and VH's diodes are faster (case 68). At tt and ff_hot the power-up now ends within
+       0.3 mV of the zero-amplitude point on every slow node; at ss_cold XIN is still left 4.5 mV
+       high (case 69). The start-up times are in doc/startup.md.
+     - ``study/powerup_tran.sp`` and ``benches/envelope.py --powerup`` at tt, ss_cold and ff_hot,
+       outside CI (doc/startup.md); ``tests/test_side.py`` (the switch in XIN's DC path)

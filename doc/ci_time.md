@@ -41,7 +41,10 @@ operating point with KLU (design review, case 64). The steady searches cost abou
 those of bb3b05c because none of them stops early.
 
 The envelope run (`benches/envelope.py`, outside CI) took 83 evaluations and about 20 minutes at
-ff_hot on the tree of f4191e5, on one core beside other runs, on the first regulator.
+ff_hot on the tree of f4191e5, on one core beside other runs, on the first regulator. On the
+circuit with the XIN preset its runs took 130 to 560 evaluations at about 9 s each, up to 80
+minutes a run with eight runs on the 8-core machine, and none came to rest (doc/startup.md), so
+it stays out of CI.
 
 ## Extracted evaluation
 

@@ -25,6 +25,7 @@ passes on it. The balance servo, which moves BP, sits in xo_top beside it (secti
 | VCTRL | the header's gate |
 | NB, PB | the bias's gates, for the balance servo in xo_top |
 | PG | the power-good |
+| PGS | the XIN preset, high from VDD18's ramp until a second delay after PG |
 
 ## Parts
 
@@ -39,6 +40,7 @@ passes on it. The balance servo, which moves BP, sits in xo_top beside it (secti
 | BN pull | nfet_01v8_lvt 5/1 um on the replica's diode, a quarter of the replica's current, mirrored onto BN by pfet_01v8_lvt 4 x 0.42/20 um on VDD18 |
 | BN sink | nfet_01v8_lvt 0.42/4 um on NB, about a tenth of a bias unit |
 | detector | nfet_01v8_lvt 10/1 um on XOUT and on VH, a 2:5 pFET mirror on VDD18 into DA, 16 MIM units on DA |
+| XIN preset | an inverter on PG, two quarter-unit pFETs in series charging 16 MIM units on PGE, an inverter onto PGS, and a pfet_01v8 0.42/4 um holding DA at VDD18 while PGE is low |
 
 The servo works in current, so VCTRL and DA are its only high-impedance nodes. The detector
 compares the mean current of a subthreshold nFET on XOUT with 2.5 times that of the same device
@@ -75,6 +77,9 @@ VDD (10/0.5 um) passed it at ss_cold but leaked tens of nanoamperes onto BN at f
 ## Balance servo
 
 The balance servo holds XOUT's mean at VH, VCORE/2 from two equal pFET diodes, by moving BP.
+Each diode is pfet_01v8_lvt, four fingers of 8/5 um. At 2/20 um, the same area, VH settled with
+about 70 ms at ss_cold after power-up, and at 8/5 um it settles with about 16 ms, for 0.26 nA
+from VCORE at tt and 13.8 nA at ff_hot (our case 68).
 It is one transconductance stage: a pfet_01v8 pair (4 x 5/7 um a side) on a one-unit tail from
 VDD18, nfet_01v8 diode loads (4 x 2/20 um), and each side's current mirrored onto BP, the
 reference side through a pfet_01v8_lvt mirror on VDD18 (2 x 0.42/20 um). BP is its only
@@ -114,20 +119,23 @@ and the balance servo.
 ## Negative resistance
 
 The zin bench (`benches/zin.sp`) removes the motional branch, keeps C0 and the pin capacitance,
-and drives an AC current across XIN and XOUT at 32.768 kHz. These figures are from
-`signoff sim signoff/xo32k.toml zin --schematic --corner NAME` on this change, on the schematic of
-xo_top.
+and drives an AC current across XIN and XOUT at 32.768 kHz. The nominal figures are from
+`signoff sim signoff/xo32k.toml zin --schematic --corner NAME --samples 0` (tt, ff_hot) and the
+40-sample run at ss_cold, on 1ef3318, on the schematic of xo_top.
 
-| Corner | rneg_ratio | 40 samples, least to most | Gm,eq (uS) | C at XIN, XOUT, across (pF) | pull_ppm | at 0.15 V |
-|---|---|---|---|---|---|---|
-| tt | 12.46 | 9.09 to 12.77 | 7.73 | 9.76, 9.89, 2.71 | 59.9 | 4.01 |
-| ss_cold | 8.27 | 6.12 to 8.94 | 3.94 | 10.13, 11.11, 2.80 | 30.0 | 0.02 |
-| ff_hot | 8.88 | 6.44 to 9.49 | 8.91 | 9.03, 8.51, 2.89 | 77.6 | 5.12 |
+| Corner | rneg_ratio | Gm,eq (uS) | C at XIN, XOUT, across (pF) | pull_ppm | at 0.15 V |
+|---|---|---|---|---|---|
+| tt | 11.89 | 7.62 | 9.77, 10.11, 2.70 | 58.7 | 4.01 |
+| ss_cold | 8.28 | 3.94 | 10.13, 11.09, 2.80 | 30.0 | 0.02 |
+| ff_hot | 8.80 | 8.55 | 9.02, 9.50, 2.89 | 70.8 | 5.01 |
 
-Every sample at every corner now lies above 5. The first regulator's ss_cold figure was 5.16,
-and 12 of our 40 samples and 16 of the review's draw at seed 20261223 lay below 5 (our case 46,
-finding 36 of the design review). The new BN pull forward-biases MN at ss_cold to 0.38 V, and
-the core takes 65 nA there instead of 31 nA. The draw at seed 20261223 was not run again.
+The tt figure read 12.46 on the working tree of adfe166 and 11.89 already on 70eb993, so it
+moved with a change between the two and not with the XIN preset. At ss_cold every one of 40
+mismatch samples lies above 5 at the project's seed (least 7.57) and at seed 20261223 (least
+6.79). The first regulator's ss_cold figure was 5.16, and 12 of our 40 samples and 16 of the
+review's draw at seed 20261223 lay below 5 (our case 46, finding 36 of the design review). The
+BN pull forward-biases MN at ss_cold to 0.38 V, and the core takes 65 nA there instead of 31 nA.
+The 40 samples at tt run in CI. At ff_hot they were last run on adfe166 (least 6.44).
 
 The capacitance across the pins includes C0. pull_ppm is the pulling per pF of added load at
 the start-up point, from the capacitance that the motional branch sees there.
@@ -172,24 +180,30 @@ an estimate from these figures, not a run.
 The power-up bench reads I(VDD) at the operating point with VDD18 at 0 at every corner that it
 runs. At the hot corner, where the devices are strongest, it also ramps VDD18 from 0 to the
 corner's value over 8 cycles after 2 at 0 (about 0.3 ms) and takes the mean I(VDD) over the ramp.
-It prints the worse of the two. On this change (`signoff sim signoff/xo32k.toml powerup
---schematic`) the schematic of xo_top draws 0.0006 nA at tt and 0.038 nA at ff_hot, against
-the row's 30 nA. The BN pull now comes from VDD18, so with VDD18 absent it draws nothing from
-VDD, and its reference is the replica's current, which the switch holds off until PG.
+It prints the worse of the two. On a051390 (`signoff sim signoff/xo32k.toml powerup
+--schematic`) the schematic of xo_top draws 0.0006 nA at tt and 0.047 nA at ff_hot, against
+the row's 30 nA. The BN pull comes from VDD18, so with VDD18 absent it draws nothing from VDD,
+and its reference is the replica's current, which the switch holds off until PG.
 
 The power-good follows the bias's start-up node. Once the bias runs, a quarter of a bias unit
-charges 2 pF, and PG rises 9.2 ms (tt) and 7.5 ms (ff_hot) after VDD18 starts, from a scratch
-transient of 450 cycles on an earlier build that is not part of the benches. A VDD18 ramp longer
-than about 7 ms would see the header turn on before it ends.
+charges 8 MIM units on PGD, and PG rises 8.2, 10.2 and 7.0 ms after VDD18 starts at tt, ss_cold
+and ff_hot (`study/powerup_tran.sp`, doc/startup.md). A VDD18 ramp longer than about 7 ms would
+see the header turn on before it ends. The XIN preset then runs a second delay, an eighth of a
+unit into 16 units on PGE, and PGS falls 31.0, 39.2 and 24.3 ms after VDD18 starts. Until then
+PGS holds the switch from XIN to XOUT in xo_top closed and MGDH holds DA at VDD18, so the core
+settles at its trip point with the header at the start-up current (doc/startup.md).
 
 ## Layout
 
 The cell is two bands of tiles around a channel of met2 tracks, one a net. The chain of the
 bias lies in the lower band. The header, the servo's nFETs, the detector's nFETs, the power-good
 and the switch sit beside the chain, and the long pFET mirrors on VDD18, the BN pull's in two
-rows, fill the upper band. Every matched pair is a row with end dummies. With the filter gone and
-DA's capacitor over the chain the cell is 26,431 um2 in `signoff run --only drc,lvs,pex` on this
-change, against 34,503 um2 before it.
+rows, fill the upper band. Every matched pair is a row with end dummies. DA's capacitor lies over
+the chain. The XIN preset's inverters and series pair take a shelf of their own below the lower
+band beside the chain, and its 16 MIM units sit in the upper band beside the power-good's. The
+cell is 25,534 um2 in `signoff run --only drc,lvs,pex` on a531754, against 26,431 um2 before the
+preset, because the detector's mirror halves now share one row and the arrays' top-plate wires
+leave into the gap between them.
 
 ## Bias
 
@@ -260,6 +274,7 @@ at 0.
 
 ## Not built yet
 
-- A power-good that waits for BP to settle, not for a fixed time.
+- A power-good and XIN preset that wait for BP and VH to settle, not for a fixed time
+  (our case 69).
 - Mismatch of the balance servo's offset on its own, and the crossings.
 - A steady root at any corner with this regulator (doc/attempts/steady_root.md).

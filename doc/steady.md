@@ -141,25 +141,12 @@ loop_damping 1, line 12.01 ppm/V in the `.ci/run` of bb3b05c) is not a root of t
 
 ## Envelope run
 
-`benches/envelope.py` integrates the slow state from Im of 1 nA, with every other net at the
-zero-amplitude point, by backward-Euler steps. Each step solves x1 = x0 + h f(x1) by Newton's
-method with a finite-difference Jacobian taken at the start of the step, and a step may change
-ln Im by at most 0.3 and last at most 100 ms. It is not in CI and runs as
-`.venv/bin/python benches/envelope.py CORNER FOLDER` on a built tree.
-
-| Corner | settle_ms | overshoot_pct | min_swing_after_start_mvpp | Evaluations | Time |
-|---|---|---|---|---|---|
-| ff_hot | 891 | 0 | 104.7 | 83 | 23 min |
-| tt, ss_cold | not run, since the steady search has no root there | | | | |
-
-The ff_hot run is from the tree of commit e038add, on one core beside a CI run. Run again on the
-tree of f4191e5, with the side run and the new search in place, it gave the same four figures. Its swing
-rises without a dip from 2.5 mV and ends at 143.9 mV with Im of 261 nA after 1.49 s, close to the
-steady root (144.4 mV at 264.5 nA). The least swing after it first passed 100 mV is counted from
-there, and 100 mV stands in for the squarer's need, which is not known until the squarer is
-built. No overshoot agrees with loop_damping of 1 at the same corner, which is the one check of
-the damping against a second simulation so far. The growth at 1 nA, Rnet of -6.27 Rm, is a rate
-of 13.9 per second, and the run's first steps grow ln Im by 0.30 in 21.5 ms, which is the same.
+`benches/envelope.py` integrates the slow state from Im of 1 nA, outside CI. Its method, the
+runs on the regulated circuit and the start-up times are in doc/startup.md. On the first
+regulator (e038add and f4191e5) the run at ff_hot settled in 891 ms without overshoot at
+143.9 mV, next to that circuit's root (144.4 mV at 264.5 nA) and its loop_damping of 1, which
+was the one check of the damping against a second simulation. That root is gone, and no corner
+of the present circuit has a root whose damping could be held against an envelope's overshoot.
 
 ## Findings
 
@@ -197,6 +184,6 @@ of 13.9 per second, and the run's first steps grow ln Im by 0.30 in 21.5 ms, whi
   at every corner first.
 - The search's own tests hold the side run, the columns and the convergence on stand-ins. The
   circuit has no root at any corner, so the side run is not yet held against a root.
-- The envelope run has been made at ff_hot only, on the first regulator. It is the next attempt's
-  way to a start near the balance. The 40-sample mismatch run of the search is not built.
+- The envelope runs on the present circuit stop short of rest (doc/startup.md). The 40-sample
+  mismatch run of the search is not built.
 - xo_top is a schematic, so nothing here is after extraction.
