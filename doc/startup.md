@@ -120,10 +120,10 @@ What the runs show:
   and so does the circuit before the preset.
 - At ff_hot the swing peaks at 175.2 mV and falls back while BP moves down from 1.80 V. The run
   stops at 365.9 ms where BP's chord iterations alternate about its balance. With an overshot
-  unknown's update halved (b886d0a) the same run passed that point and was stopped at 389 ms. The runs from the
-  power-up and from the zero-amplitude point agree to 0.1 mV of swing, since the power-up ends
-  within 0.3 mV of that point.
-- At ss_cold XIN stays 5 to 6 mV above its zero-amplitude level through the run, with and without
+  unknown's update halved (b886d0a) the same run passed that point and was stopped at 389 ms.
+  The runs from the power-up and from the zero-amplitude point agree to 0.1 mV of swing, since
+  the power-up ends within 0.3 mV of that point.
+- At ss_cold XIN stays 5 to 7 mV above its zero-amplitude level through the run, with and without
   the preset. Rf moves it over minutes, which no run covers.
 
 ## Start-up time
@@ -142,7 +142,7 @@ motion is about sqrt(kT / Lm) = 0.7 pA, so a start from noise adds ln(1000) over
 
 So the swing reaches 100 mV within about 0.7 s at every corner, and it did so at ss_cold before
 the preset as well. The oscillator does not wait for Rf to start. It does wait for Rf to reach its
-steady point, because XIN's offset of 5 to 6 mV at ss_cold relaxes with Rf's 13-minute time
+steady point, because XIN's offset of 5 to 7 mV at ss_cold relaxes with Rf's 13-minute time
 constant and the balance servo holds BP near its rail while it lasts. The time to 90 % of the
 steady swing has no figure, because no run came to rest and the search has no root to name the
 steady swing (doc/attempts/steady_root.md).
