@@ -569,6 +569,12 @@ end, with R before the review's number.
        op at ss_cold then converges in 9.6 s with PG at VDD18.
      - the zin bench at ss_cold with 40 samples (doc/startup.md); the steady bench at ss_cold in
        ``signoff run``
+   * - 71
+     - The zin bench at ss_cold with VDD at 0.25 V misses rneg_ratio 5. The header is fully on
+       there, so the core sets its own current.
+     - medium
+     - None in this change. The block still starts.
+     - ``miss:crossing_ss_cold_0v25`` in ``signoff/pending``
 
 Third and fourth reviews
 ------------------------

@@ -129,6 +129,8 @@ and drives an AC current across XIN and XOUT at 32.768 kHz. The nominal figures 
 | ss_cold | 8.28 | 3.94 | 10.13, 11.09, 2.80 | 30.0 | 0.02 |
 | ff_hot | 8.80 | 8.55 | 9.02, 9.50, 2.89 | 70.8 | 5.01 |
 
+At ss_cold with VDD at 0.25 V the start-up margin fails the row's 5.
+
 The tt figure read 12.46 on the working tree of adfe166 and 11.89 already on 70eb993, so it
 moved with a change between the two and not with the XIN preset. At ss_cold every one of 40
 mismatch samples lies above 5 at the project's seed (least 7.57) and at seed 20261223 (least
